@@ -30,3 +30,82 @@ about the 100th node of one subcircuit call, and the periphery call has 107
 nodes with the supplies last. A deck of 100 resistor ports reproduced it,
 and one with the supplies first did not. The periphery now takes vdd and vss
 as its first two ports.
+
+3. Sense enable far into the split
+==================================
+
+The first assembled read fired SAE 246 ps after WL at tt, when the bitlines
+of column 15 were already 800 mV apart. The cell read current is about three
+times the plan's estimate of 30 uA, because the bitline carries about 10 fF
+rather than 20 fF. Two pairs of the sense delay chain were removed, which
+put SAE about 150 ps after WL and left the least split of 10 mismatch seeds
+at 340 mV at tt.
+
+4. Precharge check placed after the write driver
+================================================
+
+The write bench first sampled the bitlines when WL15 rose and reported the
+plain column as not precharged. By then the write driver had already pulled
+one bitline of each pair low, as it should. The check now samples both pairs
+at the clock edge of the write cycle, where the precharge ends.
+
+5. Cost of a macro cycle
+========================
+
+A two-cycle read of the periphery with the core took 14.5 CPU-minutes with
+a 10 ps step and the default sparse solver, against the plan's estimate of
+about 20 s a cycle. The device evaluation of 4,300 PSP transistors costs
+about 30 ms a Newton iteration, and the operating point alone took longer
+than a cycle. KLU, reltol 1e-3, a 1 ns step limit for the idle phases and a
+start from ``.ic`` states brought a cycle to about 25 CPU-seconds, with the
+access time unchanged to the picosecond. Trapezoidal integration saved a
+further 16% but moved the timing by up to 20 ps, so gear stays.
+
+6. Macro top not self-contained
+===============================
+
+signoff refused the pattern and supply benches because the listed macro top
+used subcircuits that its own file did not define. ``duiret.spice`` now
+includes the periphery and the array.
+
+7. Qcrit search step and window
+===============================
+
+ngspice's default charge tolerance of 10 fC exceeds the charge of a storage
+node and left the time step almost uncontrolled. The Qcrit driver sets it to
+0.01 fC with a step limit of a fiftieth of the window, which gives 0.05%
+accuracy at a tenth of the cost of a 1 ps step. At 0.8 V and the slow corner
+a cell struck near its Qcrit stayed undecided for tens of nanoseconds after
+a 1 ns window, so the window is doubled a fixed number of times, up to
+512 ns.
+
+8. Inversion supply found at a false zero
+=========================================
+
+With a 0.5% bracket both temperatures ended on the same bracket edge, so the
+difference of their Qcrits read exactly zero at 1.0125 V. The inversion
+search uses a bracket of 1e-4.
+
+9. Kit start-up file with the wrong kit variable
+================================================
+
+The machine's environment names another kit in ``PDK``, so the IHP start-up
+file loaded OSDI files that do not exist. The Qcrit driver's workers and the
+sweep set ``PDK=ihp-sg13g2`` themselves. The shared ngspice library also
+ignores ``SPICE_USERINIT_DIR``, so the driver copies the start-up file into
+each case folder and refuses to run unless a marker line from it was read.
+
+10. Row loads started between the rails
+=======================================
+
+In the first decoder decks only some of the 17 cells on a row had ``.ic``
+states. The others started near 0.58 V and skewed the wordline load. Every
+cell of a deck now has its state set.
+
+11. Slow control outputs
+========================
+
+The first sizing of the control's output stages gave 110 to 160 ps edges,
+because gate load is about 1.2 fF/um and a fan-out-of-4 delay is about 60 ps
+at tt. The output stages were resized to a fan-out of 3 to 5, giving 90 to
+120 ps edges.
