@@ -327,7 +327,7 @@ set words [lrepeat $rows 0x0000]
 timing_deck write.sp "Duiret write time, hardened cell against plain cell" \
     "write time of cell (15, 15) and the plain cell" \
     [list {read 15 0x0000} {write 15 0xffff}] $words {save v(vdd) v(xfix.clk) v(xfix.wl15) v(qh) v(qbh) v(qp) v(qbp) v(xfix.bl15) v(xfix.blb15) v(blp) v(blbp)
-tran 100p 20n 0 1n uic
+tran 100p 16n 0 1n uic
 let half = v(vdd)[0]/2
 let full = v(vdd)[0]
 
@@ -367,7 +367,7 @@ for {set b 0} {$b < $columns} {incr b} {
 timing_deck access.sp "Duiret clock to valid data" \
     "clock to output of a read of row 15" \
     [list {read 0 0xaaaa} {read 15 0x5555}] $words "save v(vdd) v(xfix.clk) [join [lmap b [lsearch -all [lrepeat $columns x] x] {string cat v(q$b)}]]
-tran 100p 20n 0 1n uic
+tran 100p 16n 0 1n uic
 let half = v(vdd)\[0\]/2
 
 meas tran clk_rise when v(xfix.clk)=\$&half rise=2
@@ -394,7 +394,7 @@ for {set b 0} {$b < $columns} {incr b} {
 timing_deck bitline.sp "Duiret bitline differential at sense enable" \
     "bitline split at sense enable, one read" \
     [list {read 15 0x5555}] $words "save $saved
-tran 100p 8n 0 1n uic
+tran 100p 4.5n 0 1n uic
 let half = v(vdd)\[0\]/2
 
 meas tran sae_rise when v(xfix.xperiphery.sae)=\$&half rise=1
