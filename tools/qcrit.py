@@ -701,7 +701,9 @@ def core_deck(setup, core_path, state):
     ports = subcircuit_ports("duiret_core", [core])
     lines = header_lines(setup.header, setup.vdd, setup.temperature)
     lines += [f".include {Path(path).resolve()}" for path in setup.includes]
+    # KLU: the sparse solver takes minutes on the core's operating point
     lines += [f".include {Path(core_path).resolve()}",
+              ".options klu",
               "vsupply vdd 0 {vdd}"]
     names = []
     for port in ports:

@@ -34,31 +34,38 @@ While CLK is low the bitlines are precharged.
 
 ## 2. Results
 
-The table gives the figures of the specification's rows at the typical
-corner (tt, 1.2 V, 25 C) unless a corner is named. Every figure comes from
-the schematic (no layout is drawn yet), from `signoff sim
-signoff/duiret.toml BENCH --corner CORNER`. The runs at the other corners are
-in the CI log and in section 4.
+The table gives each row of the specification with its figure at the typical
+corner (tt, 1.2 V, 25 C) and at the worst of the five corners. Every figure
+comes from the schematic, because no layout is drawn yet, and was made by
+`signoff run signoff/duiret.toml` (bench named in the last column). Rows that
+the specification judges on the extracted layout are therefore still open.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Qcrit ratio, hold at 1.08 V | at least 1.6 | 1.727 | tt | qcrit, schematic |
-| Qcrit ratio, retention at 0.8 V | at least 1.3 | 1.659 | tt | qcrit, schematic |
-| Strike at 1.26 times the plain Qcrit, plain flips (of 4) | at least 1 | STRIKE_PLAIN | tt | strike, schematic |
-| Same strike, hardened flips (of 4) | at most 0 | STRIKE_HARD | tt | strike, schematic |
-| Supply below which Qcrit rises with temperature | reported | 1.056 V | tt | inversion, schematic |
-| Write time ratio (92.2 ps against 76.3 ps) | at most 1.3 | 1.208 | tt | write, schematic |
-| Clock to valid data | at most 5 ns | 0.995 ns | tt | access, schematic |
-| Bitline split at SAE, least of 10 seeds | at least 100 mV | 339.9 mV | tt | bitline, schematic |
-| Hold leakage ratio at 0.8 V | at most 1.8 | 1.578 | ff_hot | leakage, schematic |
-| Hold leakage ratio at 1.32 V | reported | 1.562 | ff_hot | leakage, schematic |
-| Supply current, 50 MHz write and read | at most 170 uA | SUPPLY_UA | tt | supply, schematic |
-| Pattern, bits correct | 512 of 512 | PATTERN_BITS | tt | pattern, schematic |
+| Qcrit ratio, hold at 1.08 V | at least 1.6 | 1.727 | 1.698 (ss_cold) | qcrit |
+| Qcrit ratio, retention at 0.8 V | at least 1.3 | 1.659 | 1.598 (ss_cold) | qcrit |
+| Strike at 1.26 times the plain Qcrit, plain flips of 4 | at least 1 | 4 | STRIKE_WORST | strike |
+| Same strike, hardened flips of 4 | at most 0 | 0 | STRIKE_HARD_WORST | strike |
+| Supply below which Qcrit rises with temperature | reported | 1.056 V | tt only | inversion |
+| Write time ratio, WL rise to flip | at most 1.3 | 1.208 | 1.263 (fs_hot) | write |
+| Clock to valid data | at most 5 ns | 0.995 ns | 1.621 ns (ss_cold) | access |
+| Bitline split at SAE, least of 10 seeds | at least 100 mV | 339.9 mV | 224.2 mV (sf_cold) | bitline |
+| Hold leakage ratio at 0.8 V | at most 1.8 | | 1.578 (ff_hot) | leakage |
+| Hold leakage ratio at 1.32 V | reported | | 1.562 (ff_hot) | leakage |
+| Supply current, 50 MHz write and read | at most 170 uA | 94.9 uA | tt only | supply |
+| Pattern, bits correct of 512 | 512 | 512 | PATTERN_WORST | pattern |
+| Pattern at 0.9 V (stretch) | 512 | PATTERN_09 | tt only | pattern |
 
-Rows not yet met at every corner, and every part not built yet (the model,
-the self-test logic and its flow, the drawn core and the planted faults),
-are listed with their figures or reasons in `signoff/pending`, which CI
-prints.
+The write times at tt are 92.2 ps for the hardened cell and 76.3 ps for the
+plain cell, and 111.8 ps against 88.5 ps at fs_hot. The cell sizes were
+chosen from the sizing sweep in `sweep/results.md` (schematic cells, made by
+`make sweep`), whose equal-width points are plotted below.
+
+![Cell sizing sweep](sweep/sweep.png)
+
+Rows not met at every corner, and every part not built yet (the model, the
+self-test logic and its flow, the drawn core and the planted faults), are
+listed with their figures or reasons in `signoff/pending`, which CI prints.
 
 ## 3. Ports
 
