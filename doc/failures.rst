@@ -109,3 +109,21 @@ The first sizing of the control's output stages gave 110 to 160 ps edges,
 because gate load is about 1.2 fF/um and a fan-out-of-4 delay is about 60 ps
 at tt. The output stages were resized to a fan-out of 3 to 5, giving 90 to
 120 ps edges.
+
+12. Pattern at 0.9 V stopped by the time step
+=============================================
+
+The pattern run at 0.9 V (tt, a stretch row) stopped 58 ns into the run with
+"timestep too small" at the clock complement of the CE input latch. A run of
+the first 75 ns without KLU (sparse solver, reltol 1e-3) passed that point
+at the same cost of about 22 CPU-seconds a cycle. One with KLU and reltol
+1e-4 was slower and was stopped. The whole 64-cycle run without KLU was not
+made, so the row stays open and listed.
+
+13. Core strike stalled at ss_cold
+==================================
+
+The strike bench at ss_cold spent more than ten minutes inside the first 1 ns
+transient of the whole core, which begins with the operating point of about
+3,800 transistors under the sparse solver. With KLU the four strikes and the
+plain cell's Qcrit search took 107 CPU-seconds.

@@ -44,8 +44,8 @@ the specification judges on the extracted layout are therefore still open.
 |---|---|---|---|---|
 | Qcrit ratio, hold at 1.08 V | at least 1.6 | 1.727 | 1.698 (ss_cold) | qcrit |
 | Qcrit ratio, retention at 0.8 V | at least 1.3 | 1.659 | 1.598 (ss_cold) | qcrit |
-| Strike at 1.26 times the plain Qcrit, plain flips of 4 | at least 1 | 4 | STRIKE_WORST | strike |
-| Same strike, hardened flips of 4 | at most 0 | 0 | STRIKE_HARD_WORST | strike |
+| Strike at 1.26 times the plain Qcrit, plain flips of 4 | at least 1 | 4 | 4 at every corner | strike |
+| Same strike, hardened flips of 4 | at most 0 | 0 | 0 at every corner | strike |
 | Supply below which Qcrit rises with temperature | reported | 1.056 V | tt only | inversion |
 | Write time ratio, WL rise to flip | at most 1.3 | 1.208 | 1.263 (fs_hot) | write |
 | Clock to valid data | at most 5 ns | 0.995 ns | 1.621 ns (ss_cold) | access |
@@ -53,8 +53,8 @@ the specification judges on the extracted layout are therefore still open.
 | Hold leakage ratio at 0.8 V | at most 1.8 | | 1.578 (ff_hot) | leakage |
 | Hold leakage ratio at 1.32 V | reported | | 1.562 (ff_hot) | leakage |
 | Supply current, 50 MHz write and read | at most 170 uA | 94.9 uA | tt only | supply |
-| Pattern, bits correct of 512 | 512 | 512 | PATTERN_WORST | pattern |
-| Pattern at 0.9 V (stretch) | 512 | PATTERN_09 | tt only | pattern |
+| Pattern, bits correct of 512 | 512 | 512 | 488 (sf_cold), ss_cold stopped | pattern |
+| Pattern at 0.9 V (stretch) | 512 | stopped | tt only | pattern |
 
 The write times at tt are 92.2 ps for the hardened cell and 76.3 ps for the
 plain cell, and 111.8 ps against 88.5 ps at fs_hot. The cell sizes were
@@ -103,11 +103,26 @@ Python 3 with pytest, and for `make sweep` gnuplot (Debian's gnuplot-nox).
 `.ci/run` installs what it uses and stops with a message when a tool of the
 machine is missing.
 
-The CPU time of one run of each bench at tt follows.
+The CPU time of each bench in the whole run follows, one ngspice thread a
+run, measured on an 8-core machine where the whole run took 32 minutes.
+A cycle of the macro netlist (about 4,300 transistors) costs about 23
+CPU-seconds.
 
-| Bench | CPU time |
-|---|---|
-CPU_TABLE
+| Bench | Runs | CPU time a run | Total |
+|---|---|---|---|
+| qcrit | 10 | 6 to 12 s | 1.5 min |
+| strike | 5 | 110 to 135 s | about 10 min |
+| inversion | 1 | 128 s | 2.1 min |
+| write | 5 | 50 to 57 s | 4.5 min |
+| access | 5 | 48 to 49 s | 4.0 min |
+| bitline | 50 | 24 to 55 s | 22.7 min |
+| leakage | 1 | 1 s | 0.0 min |
+| supply | 1 | 156 s | 2.6 min |
+| pattern | 6 | 25.5 min (tt) | about 125 min with every corner complete |
+| pytest | 1 | about 20 s | 0.3 min |
+
+The total is about 175 CPU-minutes, inside the budget of 200. The pattern
+runs are the long ones, so a 2-core machine takes about 90 minutes.
 
 ## 5. Files
 
