@@ -127,3 +127,18 @@ The strike bench at ss_cold spent more than ten minutes inside the first 1 ns
 transient of the whole core, which begins with the operating point of about
 3,800 transistors under the sparse solver. With KLU the four strikes and the
 plain cell's Qcrit search took 107 CPU-seconds.
+
+14. Unselected cells overwritten at sf_cold (open)
+==================================================
+
+The pattern run at sf_cold reads 488 of 512 bits. The reads are right; the
+cells are wrong. A run that saved column 1 shows that the first-phase writes
+of rows 12 and 11 succeed in cycles 3 and 4, and that row 12 then flips during
+the write of address 2 (cycle 13) and row 11 during the write of address 0
+(cycle 15). WL11 and WL12 stay below 10 mV and WLB12 above 1.078 V over the
+whole window, so the disturb reaches a cell whose wordline is off, through a
+write to another row of its column. Row 11 flips from 1 to 0 while its
+bitline is driven low, which points at the access device. Row 12 flips from
+0 to 1 while bl1 is low and blb1 high, which that path does not explain. The
+cause is not found yet. The fix, and a disturb check of every unselected
+cell of a written column at every corner, are still to be done.
