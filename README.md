@@ -53,7 +53,7 @@ the specification judges on the extracted layout are therefore still open.
 | Hold leakage ratio at 0.8 V | at most 1.8 | | 1.578 (ff_hot) | leakage |
 | Hold leakage ratio at 1.32 V | reported | | 1.562 (ff_hot) | leakage |
 | Supply current, 50 MHz write and read | at most 170 uA | 94.9 uA | tt only | supply |
-| Pattern, bits correct of 512 | 512 | 512 | 488 (sf_cold), ss_cold stopped | pattern |
+| Pattern, bits correct of 512 | 512 | 512 | 488 (sf_cold, write disturb), ss_cold stopped | pattern |
 | Pattern at 0.9 V (stretch) | 512 | stopped | tt only | pattern |
 
 The write times at tt are 92.2 ps for the hardened cell and 76.3 ps for the
@@ -121,8 +121,11 @@ CPU-seconds.
 | pattern | 6 | 25.5 min (tt) | about 125 min with every corner complete |
 | pytest | 1 | about 20 s | 0.3 min |
 
-The total is about 175 CPU-minutes, inside the budget of 200. The pattern
-runs are the long ones, so a 2-core machine takes about 90 minutes.
+The whole of CI (`bash .ci/run` in a clean clone) took 151 CPU-minutes and
+31 minutes on 8 cores, inside the budget of 200 CPU-minutes. Two pattern
+runs stop early, so with every corner complete the total would be about 175.
+The pattern runs are the long ones, so a 2-core machine takes about 90
+minutes.
 
 ## 5. Files
 
