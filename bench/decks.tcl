@@ -10,8 +10,6 @@ set columns 16
 set rows    16
 set edge_ns 0.1
 
-
-
 # Checkerboard word of an address: 0x5555 on even rows, 0xaaaa on odd ones
 proc checkerboard {address} {
     return [expr {($address & 1) ? 0xaaaa : 0x5555}]
@@ -286,6 +284,9 @@ close $file
 # ------------------------------------------------------------------------------
 # Timing decks on the core fixture
 # ------------------------------------------------------------------------------
+# Each window ends shortly after its last measure at ss_cold: the second
+# clock edge is at 12 ns and the slowest output moves by 13.7 ns; SAE of the
+# single read rises by 3.3 ns.
 proc fixture_lines {} {
     global columns
     set pins [list clk_src ce_src we_src a0_src a1_src a2_src a3_src]
@@ -354,6 +355,7 @@ set measures ""
 for {set b 0} {$b < $columns} {incr b} {
     append measures "meas tran q_edge$b when v(q$b)=\$&half cross=1 td=12n\n"
     append measures "let last = (q_edge$b gt last) ? q_edge$b : last\n"
+    append measures "let counted = counted + (q_edge$b eq q_edge$b)\n"
 }
 timing_deck access.sp "Duiret clock to valid data" \
     "clock to output of a read of row 15" \
@@ -363,9 +365,15 @@ let half = v(vdd)\[0\]/2
 
 meas tran clk_rise when v(xfix.clk)=\$&half rise=2
 let last = 0
+let counted = 0
 $measures
-let clk_to_q_ns = (last - clk_rise)*1e9
-echo \"clk_to_q_ns = \$&clk_to_q_ns\"
+* a failed measure leaves last at an older edge, so every edge must count
+if counted eq $columns
+  let clk_to_q_ns = (last - clk_rise)*1e9
+  echo \"clk_to_q_ns = \$&clk_to_q_ns\"
+else
+  echo \"access: an output did not move, no figure\"
+end
 "
 
 # bitline.sp: one read of row 15; the split of every column at SAE, taken in
@@ -381,6 +389,7 @@ for {set b 0} {$b < $columns} {incr b} {
     append measures "meas tran blb_at$b find v(xfix.blb$b) at=\$&sae_rise\n"
     append measures "let split = $sign*(bl_at$b - blb_at$b)*1e3\n"
     append measures "let worst = (split lt worst) ? split : worst\n"
+    append measures "let counted = counted + (bl_at$b eq bl_at$b)*(blb_at$b eq blb_at$b)\n"
 }
 timing_deck bitline.sp "Duiret bitline differential at sense enable" \
     "bitline split at sense enable, one read" \
@@ -390,6 +399,12 @@ let half = v(vdd)\[0\]/2
 
 meas tran sae_rise when v(xfix.xperiphery.sae)=\$&half rise=1
 let worst = 1e6
+let counted = 0
 $measures
-echo \"diff_mv = \$&worst\"
+* a failed measure leaves worst at its start value, so every column must count
+if counted eq $columns
+  echo \"diff_mv = \$&worst\"
+else
+  echo \"bitline: a column was not measured, no figure\"
+end
 "

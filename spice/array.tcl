@@ -28,8 +28,6 @@ proc port_list {rows columns} {
     return $names
 }
 
-
-
 proc cell_lines {rows columns} {
     set out ""
     for {set r 0} {$r < $rows} {incr r} {

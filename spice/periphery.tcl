@@ -31,8 +31,6 @@ proc sequence {prefix count} {
     return $names
 }
 
-
-
 set address  [sequence a 4]
 set data     [sequence d $columns]
 set outputs  [sequence q $columns]
