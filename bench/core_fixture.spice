@@ -67,7 +67,7 @@ xperiphery
 + wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 bl0
 + bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1
 + blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ pre_b wen duiret_periphery
++ pre_b wen sae ole duiret_periphery
 xcore
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0
 + blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14
@@ -76,9 +76,15 @@ xcore
 + wlb14 wlb15 blp blbp qh qbh qp qbp vdd vss duiret_core
 
 * plain column, on the data of column 15
-xlatch_plain d15 clk d15_plain vdd vss input_latch
+* It carries the same precharge, write driver, sense amplifier and output
+* latch as column 15, so both bitline pairs see the same load.
+xlatch_plain   d15 clk d15_plain vdd vss input_latch
 xprecharge_plain blp blbp pre_b vdd vss precharge
-xwrite_plain blp blbp d15_plain wen vdd vss write_driver
+xwrite_plain   blp blbp d15_plain wen vdd vss write_driver
+xsense_plain   blp blbp sae sop sobp vdd vss sense_amp
+xoutput_plain  sop sobp ole qplain vdd vss output_latch
+xload_plain    qnp qplain vddio vss sg13g2_inv_1
+cload_plain    qplain vss 10f
 
 * output loads
 xload0  qn0  q0  vddio vss sg13g2_inv_1

@@ -10,79 +10,141 @@ set columns 16
 set rows    16
 set edge_ns 0.1
 
-# Checkerboard word of an address: 0x5555 on even rows, 0xaaaa on odd ones
+# Macro input timing at the bench sources, in ns
+set setup_ns 0.5
+set hold_ns  0.3
+
+# Retention dip: supply slew and time held at vret
+set ramp_v_per_ns 0.004
+set retention_ns  100.0
+
 proc checkerboard {address} {
     return [expr {($address & 1) ? 0xaaaa : 0x5555}]
 }
 
+proc complement {word} {
+    return [expr {0xffff ^ $word}]
+}
+
 # ------------------------------------------------------------------------------
-# Stimulus
+# Cycles and clock edges
 # ------------------------------------------------------------------------------
-# A cycle is {write address word} or {read address word}, the word being the
-# data to write or the data expected. Inputs move at 0.6 of the previous cycle,
-# well inside the low phase, and CLK rises at first_ns + k * period_ns.
-proc pwl_points {levels first_ns period_ns} {
-    global edge_ns
-    set points [list 0 [lindex $levels 0]]
-    set previous [lindex $levels 0]
+# A cycle is {kind address word}: kind is write, read, idle (CE low) or rest
+# (CE low and no clock pulse), and word is the data written or expected. timed adds the rising clock edge of
+# each cycle, period_ns apart from first_ns.
+proc timed {cycles first_ns period_ns} {
+    set out {}
     set k 0
-    foreach level $levels {
-        if {$level != $previous} {
-            set start [expr {$first_ns + ($k - 0.4) * $period_ns}]
-            lappend points [format %.3fn $start] $previous [format %.3fn [expr {$start + $edge_ns}]] $level
-            set previous $level
-        }
+    foreach cycle $cycles {
+        lappend out [concat $cycle [expr {$first_ns + $k * $period_ns}]]
         incr k
+    }
+    return $out
+}
+
+proc last_edge {cycles} {
+    return [lindex $cycles end 3]
+}
+
+# Level of every input pin in each cycle. Address and data keep their last
+# value through idle and read cycles.
+proc input_levels {cycles} {
+    global columns
+    set pins [list ce we a0 a1 a2 a3]
+    for {set b 0} {$b < $columns} {incr b} { lappend pins d$b }
+    foreach pin $pins { set levels($pin) {} }
+    set address 0
+    set word    0
+    foreach cycle $cycles {
+        lassign $cycle kind cycle_address cycle_word
+        set access [expr {$kind eq "read" || $kind eq "write"}]
+        if {$access} { set address $cycle_address }
+        if {$kind eq "write"} { set word $cycle_word }
+        lappend levels(ce) $access
+        lappend levels(we) [expr {$kind eq "write"}]
+        for {set b 0} {$b < 4} {incr b} { lappend levels(a$b) [expr {($address >> $b) & 1}] }
+        for {set b 0} {$b < $columns} {incr b} { lappend levels(d$b) [expr {($word >> $b) & 1}] }
+    }
+    return [list $pins [array get levels]]
+}
+
+# PWL text from {time level} changes, each edge centred on its time
+proc pwl_text {start changes} {
+    global edge_ns
+    set points [list 0 $start]
+    set previous $start
+    foreach change [lsort -real -index 0 $changes] {
+        lassign $change time level
+        if {$level == $previous} { continue }
+        lappend points [format %.4fn [expr {$time - $edge_ns / 2}]] $previous \
+            [format %.4fn [expr {$time + $edge_ns / 2}]] $level
+        set previous $level
     }
     set text ""
     foreach {time level} $points {
-        append text " $time [expr {$level ? {VDD} : 0}]"
+        append text " $time [expr {$level ? "VDD" : 0}]"
     }
     return $text
 }
 
-proc input_levels {cycles} {
-    global columns
-    set levels(ce) {}
-    set levels(we) {}
-    for {set b 0} {$b < 4} {incr b} { set levels(a$b) {} }
-    for {set b 0} {$b < $columns} {incr b} { set levels(d$b) {} }
-    foreach cycle $cycles {
-        lassign $cycle kind address word
-        lappend levels(ce) 1
-        lappend levels(we) [expr {$kind eq "write"}]
-        for {set b 0} {$b < 4} {incr b} { lappend levels(a$b) [expr {($address >> $b) & 1}] }
-        for {set b 0} {$b < $columns} {incr b} {
-            # data holds its last written value through reads
-            if {$kind eq "write"} { set bit [expr {($word >> $b) & 1}] } else {
-                set bit [expr {[llength $levels(d$b)] ? [lindex $levels(d$b) end] : 0}]
-            }
-            lappend levels(d$b) $bit
-        }
-    }
-    return [array get levels]
+# Continuation lines of a PWL; wrap takes the text apart as a list, which
+# would drop the braces of {vdd}
+proc pwl_lines {start changes} {
+    return [string map {VDD {{vdd}}} [wrap [list ( {*}[pwl_text $start $changes] )]]]
 }
 
-proc stimulus {cycles first_ns period_ns {drivers 1}} {
-    global columns
-    array set levels [input_levels $cycles]
-    set pins [list ce we a0 a1 a2 a3]
-    for {set b 0} {$b < $columns} {incr b} { lappend pins d$b }
-    set high [expr {$period_ns / 2 - 0.1}]
+# Inputs move 0.4 of a period ahead of their clock edge and hold until the
+# next change.
+proc held_changes {levels cycles period_ns} {
+    set changes {}
+    foreach level $levels cycle $cycles {
+        lappend changes [list [expr {[lindex $cycle 3] - 0.4 * $period_ns}] $level]
+    }
+    return $changes
+}
+
+# Inputs are valid from setup_ns before each clock edge to hold_ns after it,
+# and inverted outside that window (CE low), so that any input taken early or
+# late shows up as a wrong word.
+proc window_changes {pin levels cycles} {
+    set changes {}
+    foreach level $levels cycle $cycles {
+        set edge  [lindex $cycle 3]
+        set other [expr {$pin eq "ce" ? 0 : !$level}]
+        if {[lindex $cycle 0] ni {read write}} { set other $level }
+        lappend changes [list [expr {$edge - $::setup_ns}] $level]
+        lappend changes [list [expr {$edge + $::hold_ns}] $other]
+    }
+    return $changes
+}
+
+proc stimulus {cycles period_ns {drivers 1} {window 0}} {
+    lassign [input_levels $cycles] pins level_list
+    array set levels $level_list
     if {$drivers} {
         set text "\n* clock and inputs, each through 1 kOhm into a kit buffer\n"
     } else {
         set text "\n* clock and inputs\n"
     }
-    append text [format "vclk_src  clk_src 0 pulse(0 {vdd} %.3fn 0.1n 0.1n %.3fn %.3fn)\n" \
-        [expr {$first_ns - 0.05}] $high $period_ns]
+    set clock {}
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "rest"} { continue }
+        set edge [lindex $cycle 3]
+        lappend clock [list $edge 1] [list [expr {$edge + $period_ns / 2}] 0]
+    }
+    append text "vsrc_clk clk_src 0 pwl\n[pwl_lines 0 $clock]\n"
     if {$drivers} {
         append text "rclk      clk_src clk_in 1k\n"
         append text "xdrive_clk clk clk_in vddio 0 sg13g2_buf_4\n"
     }
     foreach pin $pins {
-        set points [wrap [list ( {*}[pwl_points $levels($pin) $first_ns $period_ns] )]]
-        append text "vsrc_$pin ${pin}_src 0 pwl\n[string map {VDD {{vdd}}} $points]\n"
+        if {$window} {
+            set changes [window_changes $pin $levels($pin) $cycles]
+        } else {
+            set changes [held_changes $levels($pin) $cycles $period_ns]
+        }
+        set start [lindex $levels($pin) 0]
+        append text "vsrc_$pin ${pin}_src 0 pwl\n[pwl_lines $start $changes]\n"
         if {$drivers} {
             append text [format "r%-4s     %s_src %s_in 1k\n" $pin $pin $pin]
             append text [format "xdrive_%-4s %s %s_in vddio 0 sg13g2_buf_2\n" $pin $pin $pin]
@@ -91,18 +153,21 @@ proc stimulus {cycles first_ns period_ns {drivers 1}} {
     return $text
 }
 
+# ------------------------------------------------------------------------------
+# Macro top and its loads
+# ------------------------------------------------------------------------------
 # The macro decks skip the operating point, which costs more than a cycle on
 # 4,300 transistors, and start from the stored states with the lines idle.
-# KLU and reltol 1e-3 keep a cycle near 25 CPU-seconds.
-set options ".options klu reltol=1e-3"
-
-proc macro_lines {} {
-    global columns rows
+# Every deck begins with a cycle of CE low, so that the periphery settles
+# through a real clock edge before the first access.
+proc macro_lines {supply options} {
+    global columns
     set pins [list clk ce we a0 a1 a2 a3]
     for {set b 0} {$b < $columns} {incr b} { lappend pins d$b }
     for {set b 0} {$b < $columns} {incr b} { lappend pins q$b }
-    set text "$::options\n\n* macro and output loads\n"
-    append text "vdd   vdd   0 {vdd}\n"
+    set text $options
+    append text "\n* macro and output loads\n"
+    append text "vdd   vdd   0 $supply\n"
     append text "vddio vddio 0 {vdd}\n"
     append text "xdut\n[wrap [concat $pins vdd 0 duiret]]\n"
     for {set b 0} {$b < $columns} {incr b} {
@@ -112,30 +177,56 @@ proc macro_lines {} {
     return $text
 }
 
-# Title, banner, kit cells and the macro with its loads
-proc macro_head {name title text} {
-    return "$title\n[banner $name $text].include sg13g2_stdcell.spice\n[macro_lines]\n"
+proc macro_head {name title text {supply "{vdd}"} {options ""}} {
+    if {$options ne ""} { set options "$options\n" }
+    return "$title\n[banner $name $text].include sg13g2_stdcell.spice\n[macro_lines $supply $options]\n"
 }
 
-# Inverse checkerboard, the starting words of the macro decks
-proc inverse_words {} {
-    set words {}
-    for {set r 0} {$r < $::rows} {incr r} { lappend words [expr {0xffff ^ [checkerboard $r]}] }
-    return $words
-}
-
-# Every cell starts with the given word of its row. The core brings out cell
-# (15, 15) and the plain cell as ports, whose nets are the deck's own.
+# ------------------------------------------------------------------------------
+# Stored states
+# ------------------------------------------------------------------------------
+# The core brings out cell (15, 15) and the plain cell as ports, whose nets
+# are the deck's own.
 proc state_pair {node_q node_qb bit} {
     set q  [expr {$bit ? {{vdd}} : 0}]
     set qb [expr {$bit ? 0 : {{vdd}}}]
     return " v($node_q)=$q v($node_qb)=$qb"
 }
 
-proc initial_state {words {prefix xdut.xarray} {core 0}} {
+# Storage node q of every cell with its bit, as {node bit} pairs
+proc cell_nodes {words prefix core} {
     global columns rows
-    set text "\n* stored state of every cell, lines idle\n"
-    set lines [expr {$core ? [string range $prefix 0 [string first . $prefix]-1] : "xdut"}]
+    set nodes {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set word [lindex $words $r]
+        for {set c 0} {$c < $columns} {incr c} {
+            set bit [expr {($word >> $c) & 1}]
+            if {$core && $r == $rows - 1 && $c == $columns - 1} {
+                lappend nodes [list qh qbh $bit]
+            } else {
+                lappend nodes [list $prefix.q_r${r}_c${c} $prefix.qb_r${r}_c${c} $bit]
+            }
+        }
+        if {$core} {
+            if {$r == $rows - 1} {
+                lappend nodes [list qp qbp [expr {($word >> 15) & 1}]]
+            } else {
+                lappend nodes [list $prefix.qd_r$r $prefix.qbd_r$r [expr {$r & 1}]]
+            }
+        }
+    }
+    return $nodes
+}
+
+# Every cell starts with the given word of its row; lines and the control
+# outputs start idle.
+proc initial_state {words lines periphery prefix core} {
+    global columns rows
+    set text "\n* stored state of every cell, lines and control outputs idle\n"
+    set line ".ic"
+    foreach net {pre_b wen sae ole} { append line " v($lines.$net)=0" }
+    append line " v($periphery.wlen)=0"
+    append text "$line\n"
     set line ".ic"
     for {set c 0} {$c < $columns} {incr c} {
         append line " v($lines.bl$c)={vdd} v($lines.blb$c)={vdd}"
@@ -147,223 +238,380 @@ proc initial_state {words {prefix xdut.xarray} {core 0}} {
     }
     if {$core} { append line " v(blp)={vdd} v(blbp)={vdd}" }
     append text "$line\n"
-    for {set r 0} {$r < $rows} {incr r} {
-        set word [lindex $words $r]
-        set line ".ic"
-        for {set c 0} {$c < $columns} {incr c} {
-            set bit [expr {($word >> $c) & 1}]
-            if {$core && $r == $rows - 1 && $c == $columns - 1} {
-                append line [state_pair qh qbh $bit]
-            } else {
-                append line [state_pair $prefix.q_r${r}_c${c} $prefix.qb_r${r}_c${c} $bit]
-            }
-            if {[string length $line] > 60} { append text "$line\n"; set line ".ic" }
-        }
-        if {$core} {
-            if {$r == $rows - 1} {
-                append line [state_pair qp qbp [expr {($word >> 15) & 1}]]
-            } else {
-                append line [state_pair $prefix.qd_r$r $prefix.qbd_r$r [expr {$r & 1}]]
-            }
-        }
-        append text "$line\n"
+    set line ".ic"
+    foreach node [cell_nodes $words $prefix $core] {
+        append line [state_pair {*}$node]
+        if {[string length $line] > 60} { append text "$line\n"; set line ".ic" }
+    }
+    if {$line ne ".ic"} { append text "$line\n" }
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Measures
+# ------------------------------------------------------------------------------
+# Edge measures have names of their own, because a failed measure keeps the
+# value of an earlier one of the same name, and any failed measure stops
+# ngspice with an error, so the run gives no figure. Static levels are read
+# by index from a copy of the run linearized on its 100 ps step, which prints
+# nothing.
+proc sample_index {time_ns} {
+    return [expr {round($time_ns / 0.1)}]
+}
+
+proc linearized {} {
+    return "set main = \$curplot\nset half_level = \"\$&half\"\nlinearize\n"
+}
+
+# Adds to count every cell whose q is not its bit at time_ns
+proc cell_check {count words prefix core time_ns} {
+    set index [sample_index $time_ns]
+    set text ""
+    foreach node [cell_nodes $words $prefix $core] {
+        lassign $node q qb bit
+        set compare [expr {$bit ? "lt" : "gt"}]
+        append text "let $count = $count + (v($q)\[$index\] $compare \$half_level)\n"
     }
     return $text
+}
+
+proc cell_saves {words prefix core} {
+    set saved {}
+    foreach node [cell_nodes $words $prefix $core] { lappend saved "v([lindex $node 0])" }
+    return $saved
+}
+
+# One save command for every few vectors, since save adds to its list
+proc save_lines {saved} {
+    set text ""
+    for {set i 0} {$i < [llength $saved]} {incr i 6} {
+        append text "save [join [lrange $saved $i [expr {$i + 5}]]]\n"
+    }
+    return $text
+}
+
+# Adds to correct every output bit that matches the word read, strobed at 0.9
+# of the read cycle
+proc read_check {cycles period_ns} {
+    global columns
+    set text ""
+    foreach cycle $cycles {
+        lassign $cycle kind address word edge
+        if {$kind ne "read"} { continue }
+        set index [sample_index [expr {$edge + 0.9 * $period_ns}]]
+        for {set b 0} {$b < $columns} {incr b} {
+            set compare [expr {($word >> $b) & 1 ? "gt" : "lt"}]
+            append text "let correct = correct + (v(q$b)\[$index\] $compare \$half_level)\n"
+        }
+    }
+    return $text
+}
+
+proc output_saves {} {
+    set saved {}
+    for {set b 0} {$b < $::columns} {incr b} { lappend saved v(q$b) }
+    return $saved
 }
 
 # ------------------------------------------------------------------------------
 # pattern.sp
 # ------------------------------------------------------------------------------
-# Checkerboard to every word, then at each address a read of it and a write
-# of its inverse, then every inverse read back: 64 cycles. An address that
-# aliases another then reads the inverse written there. The order runs upward
-# at 1.15 V and above and downward below.
-proc pattern_cycles {order} {
-    set cycles {}
-    foreach address $order { lappend cycles [list write $address [checkerboard $address]] }
-    foreach address $order {
-        lappend cycles [list read  $address [checkerboard $address]]
-        lappend cycles [list write $address [expr {0xffff ^ [checkerboard $address]}]]
-    }
-    foreach address $order { lappend cycles [list read $address [expr {0xffff ^ [checkerboard $address]}]] }
-    return $cycles
-}
-
-proc expected_points {cycles first_ns period_ns} {
-    # level of the even bits expected at each read strobe
-    set text " 0 0"
-    set k 0
-    foreach cycle $cycles {
-        lassign $cycle kind address word
-        if {$kind eq "read"} {
-            set start [expr {$first_ns + $k * $period_ns}]
-            set level [expr {($word & 1) ? 1 : 0}]
-            append text [format " %.3fn %d %.3fn %d" [expr {$start + 0.05 * $period_ns}] $level \
-                [expr {$start + 0.95 * $period_ns}] $level]
-        }
-        incr k
-    }
-    return $text
-}
-
-set period   10.0
-set first    5.0
-set upward   {}
+# After the settling cycle: the checkerboard written upward, then downward at
+# each address a read of the checkerboard and a write of its inverse, then a
+# retention dip, then every inverse read upward. An address that aliases
+# another reads the inverse written through its twin, and both address
+# directions run at every corner. Every cell is checked at the end of every
+# cycle, which also validates the deck's looser reltol.
+set period 10.0
+set first  5.0
+set upward {}
 for {set a 0} {$a < $rows} {incr a} { lappend upward $a }
 set downward [lreverse $upward]
-set up_cycles   [pattern_cycles $upward]
-set down_cycles [pattern_cycles $downward]
-set count [llength $up_cycles]
+
+set writes {}
+foreach address $upward { lappend writes [list write $address [checkerboard $address]] }
+set inverts {}
+foreach address $downward {
+    lappend inverts [list read  $address [checkerboard $address]]
+    lappend inverts [list write $address [complement [checkerboard $address]]]
+}
+set reads {}
+foreach address $upward { lappend reads [list read $address [complement [checkerboard $address]]] }
+
+set start_words {}
+set board_words {}
+set inverse_words {}
+for {set r 0} {$r < $rows} {incr r} {
+    lappend board_words [checkerboard $r]
+    lappend inverse_words [complement [checkerboard $r]]
+}
+set start_words $inverse_words
+
+set before [timed [concat [list {idle 0 0}] $writes $inverts] $first $period]
+set settled  [expr {$first + 0.9 * $period}]
+set written  [expr {[lindex $before 16 3] + 0.9 * $period}]
+set inverted [expr {[last_edge $before] + 0.9 * $period}]
+
+# Supply ramps with CLK and CE low, from one period after the last write
+set dip_start  [expr {[last_edge $before] + $period}]
+set ramp "(vdd-vret)*[expr {1e-9 / $ramp_v_per_ns}]"
+set dip_points [list 0 {{vdd}} [format %.1fn $dip_start] {{vdd}} \
+    "{[format %.4g $dip_start]e-9+$ramp}" {{vret}} \
+    "{[format %.4g [expr {$dip_start + $retention_ns}]]e-9+$ramp}" {{vret}} \
+    "{[format %.4g [expr {$dip_start + $retention_ns}]]e-9+2*$ramp}" {{vdd}}]
+lappend before [list rest 0 0 $dip_start]
+
+# Worst-case ramp at 1.32 V, so that the read phase starts at the same time
+# at every corner
+set ramp_ns [expr {(1.32 - 0.8) / $ramp_v_per_ns}]
+set dip_end [expr {$dip_start + 2 * $ramp_ns + $retention_ns}]
+set restored [expr {$dip_end + 10.0}]
+set after [timed $reads [expr {$restored + 0.1 * $period}] $period]
+set cycles [concat $before $after]
+set finished [expr {[last_edge $after] + 0.9 * $period}]
+set stop [expr {[last_edge $after] + $period}]
 
 set file [open pattern.sp w]
 puts -nonewline $file [macro_head pattern.sp "Duiret checkerboard pattern on the macro top" \
-    "checkerboard and inverse, write and read back"]
-set start_words [inverse_words]
-puts $file [initial_state $start_words]
-puts $file ".if (vdd >= 1.15)"
-puts -nonewline $file [stimulus $up_cycles $first $period]
-puts $file "vexpect expect 0 pwl\n[wrap [list ( {*}[expected_points $up_cycles $first $period] )]]"
-puts $file ".else"
-puts -nonewline $file [stimulus $down_cycles $first $period]
-puts $file "vexpect expect 0 pwl\n[wrap [list ( {*}[expected_points $down_cycles $first $period] )]]"
-puts $file ".endif"
+    "checkerboard and inverse, both directions, retention dip" \
+    "pwl\n[wrap [list ( {*}$dip_points )]]" \
+    "* reltol of a count deck, see the design faults record\n.options reltol=1e-3"]
+puts $file [initial_state $start_words xdut xdut.xperiphery xdut.xarray 0]
+puts -nonewline $file [stimulus $cycles $period]
 
-set stop [expr {$first + $count * $period}]
-set saved {v(vdd) v(expect)}
-for {set b 0} {$b < $columns} {incr b} { lappend saved v(q$b) }
+set saved [concat v(vdd) [output_saves] [cell_saves $start_words xdut.xarray 0]]
 puts $file "\n.control\nset num_threads=1"
-puts $file "save [join $saved]"
+puts -nonewline $file [save_lines $saved]
 puts $file [format "tran 100p %.1fn 0 1n uic" $stop]
-puts $file "\n* strobe each read at 0.9 of its cycle\nlet correct = 0\nlet half = v(vdd)\[0\]/2"
-set k 0
-foreach cycle $up_cycles {
-    lassign $cycle kind
-    if {$kind eq "read"} {
-        set time [format %.3fn [expr {$first + ($k + 0.9) * $period}]]
-        puts $file "meas tran expect$k find v(expect) at=$time"
-        for {set b 0} {$b < $columns} {incr b} {
-            puts $file "meas tran q${k}_$b find v(q$b) at=$time"
-            if {$b & 1} { set want "(expect$k lt 0.5)" } else { set want "(expect$k gt 0.5)" }
-            puts $file "let correct = correct + ((q${k}_$b gt half) eq $want)"
-        }
+puts $file "let half = v(vdd)\[0\]/2"
+puts -nonewline $file [linearized]
+puts $file "\n* every read, bit by bit\nlet correct = 0"
+puts -nonewline $file [read_check $cycles $period]
+puts $file "\n* every cell at the end of every cycle and after the supply returns\nlet wrong = 0"
+set words $start_words
+foreach cycle $cycles {
+    lassign $cycle kind address word edge
+    if {$kind eq "rest"} {
+        puts -nonewline $file [cell_check wrong $words xdut.xarray 0 $restored]
+        continue
     }
-    incr k
+    if {$kind eq "write"} { lset words $address $word }
+    puts -nonewline $file [cell_check wrong $words xdut.xarray 0 [expr {$edge + 0.9 * $period}]]
 }
 puts $file "echo \"bits_correct = \$&correct\""
-puts $file ".endc\n.end"
+puts $file "echo \"cells_wrong = \$&wrong\""
+puts $file "rusage all\n.endc\n.end"
+close $file
+
+# ------------------------------------------------------------------------------
+# pattern16.sp
+# ------------------------------------------------------------------------------
+# Solver validation outside CI: the checkerboard written downward from the
+# inverse, the sequence in which whole unselected rows once flipped in single
+# time steps at sf_cold, with every cell checked at the end of every cycle.
+set cycles [list {idle 0 0}]
+foreach address $downward { lappend cycles [list write $address [checkerboard $address]] }
+set cycles [timed $cycles $first $period]
+set file [open pattern16.sp w]
+puts -nonewline $file [macro_head pattern16.sp "Duiret checkerboard written downward, solver validation" \
+    "downward checkerboard, every cell every cycle" "{vdd}" \
+    "* reltol of a count deck, see the design faults record\n.options reltol=1e-3"]
+puts $file [initial_state $inverse_words xdut xdut.xperiphery xdut.xarray 0]
+puts -nonewline $file [stimulus $cycles $period]
+puts $file "\n.control\nset num_threads=1"
+puts -nonewline $file [save_lines [concat v(vdd) [cell_saves $inverse_words xdut.xarray 0]]]
+puts $file [format "tran 100p %.1fn 0 1n uic" [expr {[last_edge $cycles] + $period}]]
+puts $file "let half = v(vdd)\[0\]/2"
+puts -nonewline $file [linearized]
+puts $file "let wrong = 0"
+set words $inverse_words
+foreach cycle $cycles {
+    lassign $cycle kind address word edge
+    if {$kind eq "write"} { lset words $address $word }
+    puts -nonewline $file [cell_check wrong $words xdut.xarray 0 [expr {$edge + 0.9 * $period}]]
+}
+puts $file "echo \"cells_wrong = \$&wrong\""
+puts $file "rusage all\n.endc\n.end"
+close $file
+
+# ------------------------------------------------------------------------------
+# address.sp
+# ------------------------------------------------------------------------------
+# Five distinct words at addresses 0, 1, 2, 4 and 8, written and read back,
+# with every input valid only from the setup time before each clock edge to
+# the hold time after it. A decoder that merges two of these addresses reads
+# the word of the other.
+set period 10.0
+set first  3.0
+set targets {0 1 2 4 8}
+set values  {0x3c5a 0xc3a5 0x5a3c 0xa5c3 0x0ff0}
+set cycles [list {idle 0 0}]
+foreach address $targets word $values { lappend cycles [list write $address $word] }
+foreach address $targets word $values { lappend cycles [list read  $address $word] }
+set cycles [timed $cycles $first $period]
+
+set start_words {}
+for {set r 0} {$r < $rows} {incr r} { lappend start_words [checkerboard $r] }
+foreach address $targets word $values { lset start_words $address [complement $word] }
+
+set file [open address.sp w]
+puts -nonewline $file [macro_head address.sp "Duiret address and input timing on the macro top" \
+    "five words written and read at setup and hold" "{vdd}" \
+    "* reltol of a count deck, see the design faults record\n.options reltol=1e-3"]
+puts $file [initial_state $start_words xdut xdut.xperiphery xdut.xarray 0]
+puts -nonewline $file [stimulus $cycles $period 1 1]
+puts $file "\n.control\nset num_threads=1"
+puts -nonewline $file [save_lines [concat v(vdd) [output_saves]]]
+puts $file [format "tran 100p %.1fn 0 1n uic" [expr {[last_edge $cycles] + $period}]]
+puts $file "let half = v(vdd)\[0\]/2"
+puts -nonewline $file [linearized]
+puts $file "let correct = 0"
+puts -nonewline $file [read_check $cycles $period]
+puts $file "echo \"bits_correct = \$&correct\""
+puts $file "rusage all\n.endc\n.end"
 close $file
 
 # ------------------------------------------------------------------------------
 # supply.sp
 # ------------------------------------------------------------------------------
 # 50 MHz, alternating write and read of one word with inverted data each
-# write, so that every write flips all 16 cells. Two cycles settle the
-# circuit; the current is averaged over the next four.
+# write, so that every write flips all 16 cells. The settling cycle and two
+# more settle the circuit; the current is averaged over the next four.
 set period 20.0
 set first  5.0
-set cycles {}
+set cycles [list {idle 5 0}]
 foreach word {0x5555 0xaaaa 0x5555} {
     lappend cycles [list write 5 $word] [list read 5 $word]
 }
+set cycles [timed $cycles $first $period]
+set start_words $board_words
+lset start_words 5 0xaaaa
+
 set file [open supply.sp w]
 puts -nonewline $file [macro_head supply.sp "Duiret supply current at 50 MHz, alternating write and read" \
     "supply current, 50 MHz write and read"]
-set start_words [inverse_words]
-lset start_words 5 0xaaaa
-puts $file [initial_state $start_words]
-puts -nonewline $file [stimulus $cycles $first $period]
-set from [expr {$first + 2 * $period - 1.0}]
+puts $file [initial_state $start_words xdut xdut.xperiphery xdut.xarray 0]
+puts -nonewline $file [stimulus $cycles $period]
+set from [expr {[lindex $cycles 3 3] - 1.0}]
 set to   [expr {$from + 4 * $period}]
 puts $file "\n.control\nset num_threads=1\nsave i(vdd)"
 puts $file [format "tran 100p %.1fn 0 1n uic" [expr {$to + 0.5}]]
 puts $file [format "meas tran supply_avg avg i(vdd) from=%.1fn to=%.1fn" $from $to]
 puts $file "let current_ua = -supply_avg*1e6\necho \"current_ua = \$&current_ua\""
-puts $file ".endc\n.end"
+puts $file "rusage all\n.endc\n.end"
 close $file
 
 # ------------------------------------------------------------------------------
 # Timing decks on the core fixture
 # ------------------------------------------------------------------------------
-# Each window ends shortly after its last measure at ss_cold: the second
-# clock edge is at 12 ns and the slowest output moves by 13.7 ns; SAE of the
-# single read rises by 3.3 ns.
+# The settling cycle has its clock edge at 2 ns and each access follows
+# 10 ns apart. Every edge measure starts at the clock edge of its cycle.
 proc fixture_lines {} {
     global columns
     set pins [list clk_src ce_src we_src a0_src a1_src a2_src a3_src]
     for {set b 0} {$b < $columns} {incr b} { lappend pins d${b}_src }
     for {set b 0} {$b < $columns} {incr b} { lappend pins q$b }
-    set text ".include bench/core_fixture.spice\n$::options\n"
+    set text ".include bench/core_fixture.spice\n"
     append text "\n* macro supply apart from the drivers\n"
     append text "vdd   vdd   0 {vdd}\nvddio vddio 0 {vdd}\n"
     append text "xfix\n[wrap [concat $pins blp blbp qh qbh qp qbp vdd vddio 0 core_fixture]]\n"
     return $text
 }
 
-proc timing_deck {name title text cycles words control} {
+# Every core cell must still hold its word after the settling cycle, or the
+# deck gives no figure.
+proc timing_deck {name title text cycles words saved stop control {extra ""}} {
     set file [open $name w]
     puts $file $title
     puts -nonewline $file [banner $name $text]
     puts $file [fixture_lines]
-    puts $file [initial_state $words xfix.xcore 1]
-    puts -nonewline $file [stimulus $cycles 2.0 10.0 0]
+    if {$extra ne ""} { puts $file "$extra\n" }
+    puts $file [initial_state $words xfix xfix.xperiphery xfix.xcore 1]
+    puts -nonewline $file [stimulus [timed $cycles 2.0 10.0] 10.0 0]
     puts $file "\n.control\nset num_threads=1"
+    puts -nonewline $file [save_lines [concat $saved [cell_saves $words xfix.xcore 1]]]
+    puts $file "tran 100p ${stop}n 0 1n uic"
+    puts $file "let half = v(vdd)\[0\]/2\nlet full = v(vdd)\[0\]"
+    puts $file "\n* stored states after the settling cycle"
+    puts -nonewline $file [linearized]
+    puts $file "let moved = 0"
+    puts -nonewline $file [cell_check moved $words xfix.xcore 1 11.0]
+    puts $file "set moved_count = \"\$&moved\"\nsetplot \$main\nlet moved = \$moved_count"
+    puts $file "\nif moved eq 0"
     puts -nonewline $file $control
-    puts $file ".endc\n.end"
+    puts $file "else\n  echo \"$name: \$&moved cells moved while the periphery settled, no figure\"\nend"
+    puts $file "rusage all\n.endc\n.end"
     close $file
 }
 
-# write.sp: a read of row 15, then a write of ones into it. The read leaves
-# the plain column's bitlines split, so the write shows whether both pairs
-# were restored by the clock edge that ends the precharge.
+# write.sp: a read of row 15, which leaves the plain column's bitlines split,
+# then a write of ones and a write of zeros into row 15. Both bitline pairs
+# must be precharged at each write's clock edge, and both cells must hold the
+# written value after WL falls. The ratio is the worse of the two writes.
 set words [lrepeat $rows 0x0000]
+set control "let tenth = 0.1*full\nlet ninety = 0.9*full\n"
+set checks ""
+foreach direction {rise fall} edge {22 32} value {1 0} {
+    set td "td=${edge}n"
+    append control "
+* write of $value, clock edge at $edge ns
+meas tran wl_$direction when v(xfix.wl15)=\$&half rise=1 $td
+meas tran wl10_$direction when v(xfix.wl15)=\$&tenth rise=1 $td
+meas tran wl90_$direction when v(xfix.wl15)=\$&ninety rise=1 $td
+meas tran hard_$direction when v(qh)=v(qbh) cross=1 $td
+meas tran plain_$direction when v(qp)=v(qbp) cross=1 $td
+meas tran bl_$direction find v(xfix.bl15) at=${edge}n
+meas tran blb_$direction find v(xfix.blb15) at=${edge}n
+meas tran blp_$direction find v(blp) at=${edge}n
+meas tran blbp_$direction find v(blbp) at=${edge}n
+meas tran qh_$direction find v(qh) at=[expr {$edge + 9}]n
+meas tran qp_$direction find v(qp) at=[expr {$edge + 9}]n
+let hard_${direction}_ps = (hard_$direction - wl_$direction)*1e12
+let plain_${direction}_ps = (plain_$direction - wl_$direction)*1e12
+let ratio_$direction = hard_${direction}_ps/plain_${direction}_ps
+"
+    set compare [expr {$value ? "gt ninety" : "lt tenth"}]
+    append checks " and (bl_$direction gt 0.95*full) and (blb_$direction gt 0.95*full)"
+    append checks " and (blp_$direction gt 0.95*full) and (blbp_$direction gt 0.95*full)"
+    append checks " and (qh_$direction $compare) and (qp_$direction $compare)"
+}
+append control "
+* both pairs precharged at each write's clock edge, and both values held
+let good = 1$checks
+let ratio = (ratio_rise gt ratio_fall) ? ratio_rise : ratio_fall
+let wl_edge_ps = (wl90_rise - wl10_rise)*1e12
+echo \"hard_rise_ps = \$&hard_rise_ps\"
+echo \"plain_rise_ps = \$&plain_rise_ps\"
+echo \"hard_fall_ps = \$&hard_fall_ps\"
+echo \"plain_fall_ps = \$&plain_fall_ps\"
+echo \"wl_edge_ps = \$&wl_edge_ps\"
+if good
+  echo \"ratio = \$&ratio\"
+else
+  echo \"write: a bitline pair was not precharged or a cell lost its written value\"
+end
+"
 timing_deck write.sp "Duiret write time, hardened cell against plain cell" \
     "write time of cell (15, 15) and the plain cell" \
-    [list {read 15 0x0000} {write 15 0xffff}] $words {save v(vdd) v(xfix.clk) v(xfix.wl15) v(qh) v(qbh) v(qp) v(qbp) v(xfix.bl15) v(xfix.blb15) v(blp) v(blbp)
-tran 100p 16n 0 1n uic
-let half = v(vdd)[0]/2
-let full = v(vdd)[0]
-
-* second clock edge and second WL15 pulse are the write
-meas tran clk_write when v(xfix.clk)=$&half rise=2
-meas tran wl_rise when v(xfix.wl15)=$&half rise=2
-meas tran hard_flip when v(qh)=v(qbh) cross=1 td=11n
-meas tran plain_flip when v(qp)=v(qbp) cross=1 td=11n
-meas tran bl_start find v(xfix.bl15) at=$&clk_write
-meas tran blb_start find v(xfix.blb15) at=$&clk_write
-meas tran blp_start find v(blp) at=$&clk_write
-meas tran blbp_start find v(blbp) at=$&clk_write
-
-* both bitline pairs within 5% of the supply when the precharge ends
-let precharged = (bl_start gt 0.95*full) and (blb_start gt 0.95*full) and (blp_start gt 0.95*full) and (blbp_start gt 0.95*full)
-let hard_ps = (hard_flip - wl_rise)*1e12
-let plain_ps = (plain_flip - wl_rise)*1e12
-echo "hard_ps = $&hard_ps"
-echo "plain_ps = $&plain_ps"
-if precharged
-  let ratio = hard_ps/plain_ps
-  echo "ratio = $&ratio"
-else
-  echo "write: a bitline pair was not precharged when the write cycle began"
-end
-}
+    [list {idle 15 0} {read 15 0x0000} {write 15 0xffff} {write 15 0x0000}] $words \
+    {v(vdd) v(xfix.wl15) v(qh) v(qbh) v(qp) v(qbp) v(xfix.bl15) v(xfix.blb15) v(blp) v(blbp)} \
+    42 $control
 
 # access.sp: a read of row 0, then of row 15 holding the opposite word, so
-# that every output moves in the second cycle.
+# that every output moves in the second read. The window runs past the
+# specification's 5 ns.
 set words [lrepeat $rows 0xaaaa]
 lset words 15 0x5555
 set measures ""
 for {set b 0} {$b < $columns} {incr b} {
-    append measures "meas tran q_edge$b when v(q$b)=\$&half cross=1 td=12n\n"
+    append measures "meas tran q_edge$b when v(q$b)=\$&half cross=1 td=22n\n"
     append measures "let last = (q_edge$b gt last) ? q_edge$b : last\n"
     append measures "let counted = counted + (q_edge$b eq q_edge$b)\n"
 }
 timing_deck access.sp "Duiret clock to valid data" \
     "clock to output of a read of row 15" \
-    [list {read 0 0xaaaa} {read 15 0x5555}] $words "save v(vdd) v(xfix.clk) [join [lmap b [lsearch -all [lrepeat $columns x] x] {string cat v(q$b)}]]
-tran 100p 16n 0 1n uic
-let half = v(vdd)\[0\]/2
-
-meas tran clk_rise when v(xfix.clk)=\$&half rise=2
+    [list {idle 0 0} {read 0 0xaaaa} {read 15 0x5555}] $words [concat v(vdd) v(xfix.clk) [output_saves]] \
+    28.5 "meas tran clk_rise when v(xfix.clk)=\$&half rise=1 td=21.5n
 let last = 0
 let counted = 0
 $measures
@@ -376,28 +624,30 @@ else
 end
 "
 
-# bitline.sp: one read of row 15; the split of every column at SAE, taken in
-# the direction of the stored bit.
+# bitline.sp: one read of row 15; the split of every column where SAE reaches
+# the threshold of the sense amplifier's tail device, when the latch starts to
+# conduct. The threshold is read from a probe device of the tail's size whose
+# gate ramps slowly during the settling cycle, at a drain current of 100 nA
+# times W/L.
 set words [lrepeat $rows 0xaaaa]
 lset words 15 0x5555
-set saved "v(vdd) v(xfix.xperiphery.sae)"
+set saved "v(vdd) v(xfix.sae) v(tail_gate) i(vtail_drain)"
 set measures ""
 for {set b 0} {$b < $columns} {incr b} {
     append saved " v(xfix.bl$b) v(xfix.blb$b)"
     set sign [expr {(0x5555 >> $b) & 1 ? 1 : -1}]
-    append measures "meas tran bl_at$b find v(xfix.bl$b) at=\$&sae_rise\n"
-    append measures "meas tran blb_at$b find v(xfix.blb$b) at=\$&sae_rise\n"
+    append measures "meas tran bl_at$b find v(xfix.bl$b) at=\$&sae_on\n"
+    append measures "meas tran blb_at$b find v(xfix.blb$b) at=\$&sae_on\n"
     append measures "let split = $sign*(bl_at$b - blb_at$b)*1e3\n"
     append measures "let worst = (split lt worst) ? split : worst\n"
     append measures "let counted = counted + (bl_at$b eq bl_at$b)*(blb_at$b eq blb_at$b)\n"
 }
 timing_deck bitline.sp "Duiret bitline differential at sense enable" \
     "bitline split at sense enable, one read" \
-    [list {read 15 0x5555}] $words "save $saved
-tran 100p 4.5n 0 1n uic
-let half = v(vdd)\[0\]/2
-
-meas tran sae_rise when v(xfix.xperiphery.sae)=\$&half rise=1
+    [list {idle 15 0} {read 15 0x5555}] $words [split $saved] \
+    14.5 "meas tran tail_on find v(tail_gate) when i(vtail_drain)=-1.154e-6
+meas tran sae_on when v(xfix.sae)=\$&tail_on rise=1 td=12n
+echo \"tail_threshold_v = \$&tail_on\"
 let worst = 1e6
 let counted = 0
 $measures
@@ -407,4 +657,7 @@ if counted eq $columns
 else
   echo \"bitline: a column was not measured, no figure\"
 end
-"
+" "* threshold probe of the sense amplifier's tail device
+vtail_drain tail_drain 0 {vdd}
+vtail_gate  tail_gate  0 pwl(0 0 10n {vdd})
+xtail_probe tail_drain tail_gate 0 0 sg13_lv_nmos w=1.50u l=0.13u ng=1"

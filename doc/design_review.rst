@@ -103,12 +103,118 @@ eased by any fix.
        1.15 V and above and downward below.
      - bench pattern
    * - 11
-     - Input setup and hold are neither specified nor measured. A hold
+     - Input setup and hold were neither specified nor measured. A hold
        violation from a controller whose outputs move just after CLK would
        pass every bench, and an address still settling through the
        predecoder when WLEN rises could pulse a wrong wordline.
      - serious
-     - Open. The input latch's own setup and hold are measured at tt;
-       macro-level setup and hold at every corner, with the predecoder
-       settling before WLEN, are still to be built.
-     - listed in signoff/pending (setup_hold)
+     - Setup and hold are specified at the bench sources (0.5 ns and
+       0.3 ns). The address bench holds every input valid only from the
+       setup time before each edge to the hold time after it, and inverts
+       it outside that window, across writes and reads of five distinct
+       words.
+     - project rows address (every corner) and address_tt, bench address
+
+2. Review of the first landing
+==============================
+
+The first landing was read as netlists and waveforms, and copies of it were
+rerun at single corners. The table lists each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The macro decks set reltol 1e-3 after the configuration's options and
+       kept ngspice's chgtol of 10 fC, more than a storage node holds. Whole
+       unselected rows flipped in single time steps of about 230 ps at
+       sf_cold (the 24 missing bits of 488), and timing read 3 to 7% fast.
+     - serious
+     - One set of options in the configuration (gear, reltol 1e-4, chgtol
+       1e-15, KLU). Only the count decks (pattern, address) set reltol
+       1e-3, and every cell of the pattern is checked at the end of every
+       cycle.
+     - ``make validate`` (record in the design faults list); rows pattern
+       and pattern_cells at every corner
+   * - 13
+     - WEN followed the write select for the whole high phase, so the
+       precharge turned on at the clock fall while the write stack still
+       conducted. Its output stage was sized for a third of its load.
+     - serious
+     - WEN is a pulse that ends with the write delay, from a NAND of the
+       write select and the end of the write pulse, with an 8/16 um output
+       stage for 102 um of write driver gate.
+     - benches write (both bitline pairs precharged at each write's edge)
+       and pattern
+   * - 14
+     - Under ``uic`` only cells and lines were set, so in the first 50 ps
+       WLEN, every wordline, OLE and SAE rose together, and edge measures
+       counted from t = 0.
+     - serious
+     - Every macro deck begins with a clock cycle with CE low, sets the
+       control outputs idle, and measures every edge after the clock edge
+       of its cycle. The timing decks give no figure if any core cell moved
+       during that cycle.
+     - every macro deck; the settling check of write, access and bitline
+       (pytest case test_access_cell_moved)
+   * - 15
+     - The pattern ran upward at 1.15 V and above and downward below, so no
+       corner ran both directions, and no unselected cell was checked.
+     - serious
+     - One stimulus at every corner: the checkerboard written upward, read
+       and inverted downward, read back upward. Every cell is checked
+       against its expected bit at the end of every cycle
+       (pattern.cells_wrong).
+     - rows pattern, pattern_tt and pattern_cells
+   * - 16
+     - Retention entry and exit ran on no bench.
+     - serious
+     - The pattern lowers the supply to vret and back at 4 mV/ns, with CLK
+       and CE low, between the last write and the final reads, and checks
+       every cell when the supply has returned.
+     - rows pattern and pattern_cells at every corner
+   * - 17
+     - The write bench wrote one direction in one cell, did not check that
+       the value held after WL fell, and loaded only column 15 with a sense
+       amplifier.
+     - minor
+     - Both directions in both cells (the ratio is the worse), the written
+       value checked after WL falls, and the plain column given the same
+       sense amplifier and output latch. The WL 10 to 90% edge is printed.
+     - row write_time_ratio
+   * - 18
+     - The bitline split was sampled at SAE's 50% crossing, when the latch
+       tail already conducts, and the access window ended before 5 ns.
+     - minor
+     - The split is sampled where SAE reaches the tail device's threshold,
+       read from a probe device of the tail's size at the same corner. The
+       access window runs 6.5 ns past the clock edge.
+     - rows bitline_diff and clk_to_q
+   * - 19
+     - Stale copies of the array and core netlists lay at the root, and the
+       generator check covered two folders.
+     - minor
+     - The copies are removed and CI checks the whole tree after the
+       netlists are typed out.
+     - .ci/run
+   * - 20
+     - The README's figures named no run, and two claims had no record.
+     - minor
+     - Every figure names its run and netlist. The claims without a record
+       are withdrawn.
+     - README
+   * - 21
+     - The inversion search and the deck measures (access, bitline,
+       leakage, pattern) had no tests, and the Qcrit driver ran two
+       ngspice processes inside benches that signoff already runs side by
+       side.
+     - minor
+     - pytest cases on ideal sources with known answers, in both orders,
+       with missing or garbled inputs. The driver runs one process.
+     - tests/test_decks.py and tests/test_qcrit.py

@@ -128,17 +128,51 @@ transient of the whole core, which begins with the operating point of about
 3,800 transistors under the sparse solver. With KLU the four strikes and the
 plain cell's Qcrit search took 107 CPU-seconds.
 
-14. Unselected cells overwritten at sf_cold (open)
-==================================================
+14. Unselected cells overwritten at sf_cold
+===========================================
 
-The pattern run at sf_cold reads 488 of 512 bits. The reads are right; the
-cells are wrong. A run that saved column 1 shows that the first-phase writes
-of rows 12 and 11 succeed in cycles 3 and 4, and that row 12 then flips during
-the write of address 2 (cycle 13) and row 11 during the write of address 0
-(cycle 15). WL11 and WL12 stay below 10 mV and WLB12 above 1.078 V over the
-whole window, so the disturb reaches a cell whose wordline is off, through a
-write to another row of its column. Row 11 flips from 1 to 0 while its
-bitline is driven low, which points at the access device. Row 12 flips from
-0 to 1 while bl1 is low and blb1 high, which that path does not explain. The
-cause is not found yet. The fix, and a disturb check of every unselected
-cell of a written column at every corner, are still to be done.
+The pattern run at sf_cold read 488 of 512 bits. The reads were right and
+the cells were wrong: rows 12 and 11 of column 1 changed state during writes
+to other rows while their wordlines stayed below 10 mV. The cause was the
+simulator, not the circuit. The macro decks set reltol 1e-3 and kept
+ngspice's default chgtol of 10 fC, which is larger than the charge on a
+storage node, so the step control could not see a node move. Whole rows
+flipped inside single accepted steps of about 230 ps, and the same signature
+appeared at tt under another stimulus. The decks' own options line is gone.
+The configuration sets gear, reltol 1e-4, chgtol 1e-15 and KLU for every
+run, and the two count decks (pattern, address) relax reltol alone, to 1e-3.
+The pattern checks every cell at the end of every cycle, so a false flip
+fails the pattern_cells row wherever it happens. The validation runs are in
+section 19.
+
+15. Write enable held for the whole high phase
+==============================================
+
+WEN followed the write select until the clock fell, so every write held one
+bitline of each column at 0 V through the high phase, and at the clock fall
+PRE_B turned the precharge on about 200 ps before WEN released the write
+stack (sf_cold). Its output stage was sized for a third of its gate load.
+WEN is now the AND of the write select and the end of the write delay, so it
+falls with the write pulse, and its output stage drives 102 um of write
+driver gate at a fanout of about four.
+
+16. Periphery lines moving at the start of every macro deck
+===========================================================
+
+With ``uic`` only the cells, bitlines and row lines were set, so the control
+and decoder nodes started at 0 V and in the first 50 ps WLEN reached 0.55 V
+and every wordline 0.3 V. The edge measures counted from t = 0, so a start-up
+edge could shift a figure by a cycle. Every macro deck now begins with a
+clock cycle with CE low, sets the control outputs to their idle levels, and
+starts each edge measure at the clock edge of its own cycle. The timing
+decks give no figure if any core cell has moved when the settling cycle
+ends.
+
+17. Supply level dropped from the generated PWL sources
+=======================================================
+
+The first typed-out decks of this revision drove every input and the clock
+to a bare ``vdd`` instead of ``{vdd}``, because the line wrapper takes its
+text apart as a Tcl list and drops one level of braces. The generator now
+writes a placeholder and substitutes ``{vdd}`` after wrapping, as the
+earlier version did.

@@ -13,9 +13,11 @@ set columns 16
 # Estimated wire loads
 # ------------------------------------------------------------------------------
 # Cell pitch taken as 3.0 um wide and 2.5 um tall, at about 0.12 fF/um of
-# Metal2 for bitlines and Metal3 for the row lines.
+# Metal2 for bitlines and Metal3 for the row lines. The drawn core carries
+# none of these: its loads come from extraction.
 set bitline_wire_ff  5.0
 set row_wire_ff      6.0
+set node_wire_ff     0.2
 
 proc port_list {rows columns} {
     set names {}
@@ -53,6 +55,18 @@ proc wire_lines {rows columns bitline_ff row_ff} {
     return $out
 }
 
+# Storage node wiring of each cell
+proc node_lines {rows columns node_ff} {
+    set out ""
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            append out [format "cw_q_r%d_c%d q_r%d_c%d vss %.1ff\n" $r $c $r $c $node_ff]
+            append out [format "cw_qb_r%d_c%d qb_r%d_c%d vss %.1ff\n" $r $c $r $c $node_ff]
+        }
+    }
+    return $out
+}
+
 # ------------------------------------------------------------------------------
 # duiret_array
 # ------------------------------------------------------------------------------
@@ -64,6 +78,7 @@ puts $file [wrap [concat $ports vdd vss]]
 puts -nonewline $file [cell_lines $rows $columns]
 puts $file "\n* wire loads, estimated"
 puts -nonewline $file [wire_lines $rows $columns $bitline_wire_ff $row_wire_ff]
+puts -nonewline $file [node_lines $rows $columns $node_wire_ff]
 puts $file ".ends duiret_array"
 close $file
 
@@ -85,9 +100,5 @@ for {set r 0} {$r < $last} {incr r} {
     puts $file [format "xr%dp     blp blbp vss vdd qd_r%d qbd_r%d vdd vss duiret_cell" $r $r $r]
 }
 puts $file [format "xr%dp     blp blbp wl%d qp qbp vdd vss plain_cell" $last $last]
-puts $file "\n* wire loads, estimated"
-puts -nonewline $file [wire_lines $rows $columns $bitline_wire_ff $row_wire_ff]
-puts $file [format "cw_blp   blp   vss %.1ff" $bitline_wire_ff]
-puts $file [format "cw_blbp  blbp  vss %.1ff" $bitline_wire_ff]
 puts $file ".ends duiret_core"
 close $file

@@ -15,8 +15,8 @@ xen_p    en     en_b   vdd    vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1   $ twice t
 
 xpre1_n  pre_m  en     vss    vss  sg13_lv_nmos w=1.50u l=0.13u ng=1   $ taper towards the output stage
 xpre1_p  pre_m  en     vdd    vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1   $ twice the NMOS
-xpre2_n  pre_b  pre_m  vss    vss  sg13_lv_nmos w=4.50u l=0.13u ng=1   $ 51 um of precharge gate plus wire
-xpre2_p  pre_b  pre_m  vdd    vdd  sg13_lv_pmos w=9.00u l=0.13u ng=1   $ turns precharge off ahead of WL
+xpre2_n  pre_b  pre_m  vss    vss  sg13_lv_nmos w=4.50u l=0.13u ng=1   $ 22 um of precharge gate on 17 columns plus wire
+xpre2_p  pre_b  pre_m  vdd    vdd  sg13_lv_pmos w=9.00u l=0.13u ng=1   $ twice the NMOS, oversized so precharge ends well ahead of WL
 
 * ------------------------------------------------------------------------------
 * Read and write select
@@ -29,7 +29,7 @@ xrd_pb   rd     we     rd_s   vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1   $ stack o
 xrd_na   rd     en_b   vss    vss  sg13_lv_nmos w=0.20u l=0.13u ng=1   $ parallel pull-down
 xrd_nb   rd     we     vss    vss  sg13_lv_nmos w=0.20u l=0.13u ng=1   $ parallel pull-down
 
-xwr_pa   wr_s   en_b   vdd    vdd  sg13_lv_pmos w=1.20u l=0.13u ng=1   $ stack of two, drives the wen buffer
+xwr_pa   wr_s   en_b   vdd    vdd  sg13_lv_pmos w=1.20u l=0.13u ng=1   $ stack of two, drives the wen gate and write delay
 xwr_pb   wr     we_b   wr_s   vdd  sg13_lv_pmos w=1.20u l=0.13u ng=1   $ stack of two
 xwr_na   wr     en_b   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1   $ parallel pull-down
 xwr_nb   wr     we_b   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1   $ parallel pull-down
@@ -37,10 +37,15 @@ xwr_nb   wr     we_b   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1   $ paralle
 * ------------------------------------------------------------------------------
 * Write enable
 * ------------------------------------------------------------------------------
-xwen1_n  wen_m  wr     vss    vss  sg13_lv_nmos w=0.80u l=0.13u ng=1   $ taper towards the output stage
-xwen1_p  wen_m  wr     vdd    vdd  sg13_lv_pmos w=1.60u l=0.13u ng=1   $ twice the NMOS
-xwen2_n  wen    wen_m  vss    vss  sg13_lv_nmos w=3.00u l=0.13u ng=1   $ 34 um of write driver gate plus wire
-xwen2_p  wen    wen_m  vdd    vdd  sg13_lv_pmos w=6.00u l=0.13u ng=1   $ twice the NMOS
+* wen is a pulse that ends when the write delay runs out, two gates after
+* wend_b falls and a few gates before WL falls. The bitline left at 0 V holds
+* the written node while WL falls, and the precharge starts only at clk fall.
+xwen1_na wen_m  wr     wen_s  vss  sg13_lv_nmos w=2.40u l=0.13u ng=1   $ stack of two, fanout six into the output stage
+xwen1_nb wen_s  wend_b vss    vss  sg13_lv_nmos w=2.40u l=0.13u ng=1   $ stack of two, end of the write pulse
+xwen1_pa wen_m  wr     vdd    vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1   $ parallel pull-up
+xwen1_pb wen_m  wend_b vdd    vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1   $ parallel pull-up
+xwen2_n  wen    wen_m  vss    vss  sg13_lv_nmos w=8.00u l=0.13u ng=1   $ 102 um of write driver gate on 17 columns plus wire
+xwen2_p  wen    wen_m  vdd    vdd  sg13_lv_pmos w=16.0u l=0.13u ng=1   $ twice the NMOS
 
 * ------------------------------------------------------------------------------
 * Sense delay
@@ -81,7 +86,7 @@ xsae1_n  sae_s1 sae_s0 vss    vss  sg13_lv_nmos w=0.50u l=0.13u ng=1   $ first o
 xsae1_p  sae_s1 sae_s0 vdd    vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1   $ twice the NMOS
 xsae2_n  sae_s2 sae_s1 vss    vss  sg13_lv_nmos w=1.50u l=0.13u ng=1   $ fanout three
 xsae2_p  sae_s2 sae_s1 vdd    vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1   $ twice the NMOS
-xsae3_n  sae    sae_s2 vss    vss  sg13_lv_nmos w=5.00u l=0.13u ng=1   $ 48 um of sense amplifier gate plus wire
+xsae3_n  sae    sae_s2 vss    vss  sg13_lv_nmos w=5.00u l=0.13u ng=1   $ 56 um of sense amplifier gate plus wire
 xsae3_p  sae    sae_s2 vdd    vdd  sg13_lv_pmos w=10.0u l=0.13u ng=1   $ sharp sae rise
 
 * ------------------------------------------------------------------------------
@@ -98,10 +103,10 @@ xwd3_p   wd3    wd2    vdd    vdd  sg13_lv_pmos w=0.30u l=1.10u ng=1   $ long ch
 xwd4_n   wd4    wd3    vss    vss  sg13_lv_nmos w=0.15u l=1.10u ng=1   $ long channel, delay stage
 xwd4_p   wd4    wd3    vdd    vdd  sg13_lv_pmos w=0.30u l=1.10u ng=1   $ long channel, twice the NMOS
 
-xwend_na wend_b wr     wend_s vss  sg13_lv_nmos w=0.30u l=0.13u ng=1   $ stack of two
-xwend_nb wend_s wd4    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1   $ stack of two, end of the write delay
-xwend_pa wend_b wr     vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ parallel pull-up
-xwend_pb wend_b wd4    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ parallel pull-up
+xwend_na wend_b wr     wend_s vss  sg13_lv_nmos w=0.80u l=0.13u ng=1   $ stack of two, drives the wen gate as well
+xwend_nb wend_s wd4    vss    vss  sg13_lv_nmos w=0.80u l=0.13u ng=1   $ stack of two, end of the write delay
+xwend_pa wend_b wr     vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1   $ parallel pull-up
+xwend_pb wend_b wd4    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1   $ parallel pull-up
 
 * ------------------------------------------------------------------------------
 * Wordline enable
@@ -131,6 +136,6 @@ xole1_na ole_b  clk    ole_s  vss  sg13_lv_nmos w=1.20u l=0.13u ng=1   $ stack o
 xole1_nb ole_s  sae    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1   $ stack of two, two gates after sae
 xole1_pa ole_b  clk    vdd    vdd  sg13_lv_pmos w=1.20u l=0.13u ng=1   $ parallel pull-up, fast ole fall
 xole1_pb ole_b  sae    vdd    vdd  sg13_lv_pmos w=1.20u l=0.13u ng=1   $ parallel pull-up
-xole2_n  ole    ole_b  vss    vss  sg13_lv_nmos w=3.00u l=0.13u ng=1   $ 16 um of output latch gate plus wire
+xole2_n  ole    ole_b  vss    vss  sg13_lv_nmos w=3.00u l=0.13u ng=1   $ 33 um of output latch gate plus wire
 xole2_p  ole    ole_b  vdd    vdd  sg13_lv_pmos w=6.00u l=0.13u ng=1   $ twice the NMOS
 .ends control

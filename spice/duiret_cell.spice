@@ -1,9 +1,7 @@
 * ==============================================================================
 * duiret_cell.spice : hardened 14T bit cell, 6T core plus tri-states
 * ==============================================================================
-* The tri-state widths stay parameters so that the sizing sweep can vary them;
-* the defaults are the chosen sizes.
-.subckt duiret_cell bl blb wl wlb q qb vdd vss wtn=0.22u wtp=0.15u
+.subckt duiret_cell bl blb wl wlb q qb vdd vss
 
 * ------------------------------------------------------------------------------
 * Core
@@ -22,24 +20,16 @@ xpg_qb   blb    wl   qb     vss  sg13_lv_nmos w=0.20u l=0.13u ng=1
 * swept corner. A wider PMOS half adds leakage at ff_hot and fights the write
 * while WL rises, so it stays at minimum. Lengths are minimum because the write
 * sees every gate on the node.
-xtpi_qb  pi_qb  q    vdd    vdd  sg13_lv_pmos w={wtp} l=0.13u ng=1   $ input, minimum
-xtpe_qb  qb     wl   pi_qb  vdd  sg13_lv_pmos w={wtp} l=0.13u ng=1   $ enable on WL, next to the node
-xtne_qb  qb     wlb  ni_qb  vss  sg13_lv_nmos w={wtn} l=0.13u ng=1   $ enable on WLB, next to the node
-xtni_qb  ni_qb  q    vss    vss  sg13_lv_nmos w={wtn} l=0.13u ng=1   $ input, restoring current in hold
+xtpi_qb  pi_qb  q    vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1   $ input, minimum
+xtpe_qb  qb     wl   pi_qb  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1   $ enable on WL, next to the node
+xtne_qb  qb     wlb  ni_qb  vss  sg13_lv_nmos w=0.22u l=0.13u ng=1   $ enable on WLB, next to the node
+xtni_qb  ni_qb  q    vss    vss  sg13_lv_nmos w=0.22u l=0.13u ng=1   $ input, restoring current in hold
 
 * ------------------------------------------------------------------------------
 * Tri-state qb to q
 * ------------------------------------------------------------------------------
-xtpi_q   pi_q   qb   vdd    vdd  sg13_lv_pmos w={wtp} l=0.13u ng=1
-xtpe_q   q      wl   pi_q   vdd  sg13_lv_pmos w={wtp} l=0.13u ng=1
-xtne_q   q      wlb  ni_q   vss  sg13_lv_nmos w={wtn} l=0.13u ng=1
-xtni_q   ni_q   qb   vss    vss  sg13_lv_nmos w={wtn} l=0.13u ng=1
-
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-* Equal to the plain cell's until both are drawn, which leaves the ratio
-* slightly low rather than high.
-cw_q     q      vss  0.2f
-cw_qb    qb     vss  0.2f
+xtpi_q   pi_q   qb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+xtpe_q   q      wl   pi_q   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+xtne_q   q      wlb  ni_q   vss  sg13_lv_nmos w=0.22u l=0.13u ng=1
+xtni_q   ni_q   qb   vss    vss  sg13_lv_nmos w=0.22u l=0.13u ng=1
 .ends duiret_cell

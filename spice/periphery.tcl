@@ -48,7 +48,7 @@ puts -nonewline $file [banner duiret_periphery.spice "decoder, control, latches 
 # parameter (vdd) when it stands beyond about the 100th node of a subcircuit
 # call, which left the whole periphery unpowered.
 puts $file ".subckt duiret_periphery"
-puts $file [wrap [concat vdd vss clk ce we $address $data $outputs $wordline $wordbar $bitline $bitbar pre_b wen]]
+puts $file [wrap [concat vdd vss clk ce we $address $data $outputs $wordline $wordbar $bitline $bitbar pre_b wen sae ole]]
 
 puts $file "\n* input latches"
 puts $file "xlatch_ce  ce  clk ce_l  vdd vss input_latch"
@@ -98,7 +98,7 @@ puts $file ".include duiret_array.spice\n"
 puts $file ".subckt duiret"
 puts $file [wrap [concat clk ce we $address $data $outputs vdd vss]]
 puts $file "xperiphery"
-puts $file [wrap [concat vdd vss clk ce we $address $data $outputs $wordline $wordbar $bitline $bitbar pre_b wen duiret_periphery]]
+puts $file [wrap [concat vdd vss clk ce we $address $data $outputs $wordline $wordbar $bitline $bitbar pre_b wen sae ole duiret_periphery]]
 puts $file "xarray"
 puts $file [wrap [concat $bitline $bitbar $wordline $wordbar vdd vss duiret_array]]
 puts $file ".ends duiret"

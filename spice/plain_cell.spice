@@ -12,10 +12,4 @@ xpu_q    q      qb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1   $ as in dui
 xpu_qb   qb     q    vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
 xpg_q    bl     wl   q      vss  sg13_lv_nmos w=0.20u l=0.13u ng=1   $ as in duiret_cell
 xpg_qb   blb    wl   qb     vss  sg13_lv_nmos w=0.20u l=0.13u ng=1
-
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-cw_q     q      vss  0.2f
-cw_qb    qb     vss  0.2f
 .ends plain_cell

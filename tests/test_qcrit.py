@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -178,3 +179,47 @@ def test_ratio_of_cells(tmp_path):
     assert figures["ratio"] > 1
     assert figures["ratio"] == pytest.approx(
         figures["hard_fc"] / figures["plain_fc"], rel=1e-3)
+
+
+# ==============================================================================
+# Inversion supply
+# ==============================================================================
+
+class LinearCell:
+    """Qcrit of 20 fC plus slope * (temperature - 25 C) * (vdd - v0)."""
+
+    def __init__(self, v0, slope):
+        self.v0, self.slope, self.supplies = v0, slope, []
+
+    def qcrit(self, cells, tag, vdd=None, temperature=None):
+        self.supplies.append(vdd)
+        value = 20.0 + self.slope * (temperature - 25.0) * (vdd - self.v0)
+        return {cell: (value, {}) for cell in cells}
+
+
+def inversion(cell, steps=12):
+    options = SimpleNamespace(cell="duiret_cell", low="0.5", high="1.32",
+                              steps=steps)
+    return dict(qcrit.run_inversion(cell, options))
+
+
+@pytest.mark.parametrize("v0, slope", [(0.9, 1e-3), (1.1, -1e-3),
+                                       (0.62, 2e-3), (1.25, -5e-4)])
+def test_inversion_supply(v0, slope):
+    # hot minus cold is 165 K * slope * (vdd - v0), of either sign
+    cell = LinearCell(v0, slope)
+    figures = inversion(cell)
+    assert figures["supply_v"] == pytest.approx(v0, abs=0.82 / 2 ** 12)
+    assert figures["difference_low_fc"] * slope < 0
+    assert figures["difference_high_fc"] * slope > 0
+    assert len(cell.supplies) == 2 * (12 + 2)
+
+
+def test_inversion_out_of_range():
+    with pytest.raises(qcrit.QcritError, match="has the same sign"):
+        inversion(LinearCell(2.0, 1e-3))
+
+
+def test_inversion_no_difference():
+    with pytest.raises(qcrit.QcritError, match="no inversion can be located"):
+        inversion(LinearCell(0.9, 0.0))

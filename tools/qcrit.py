@@ -37,7 +37,7 @@ FINE_TOLERANCE  = 1e-4        # inversion, Qcrit moves 1 % over temperature
 ITERATIONS      = 20          # hard cap of the charge bisection
 SUPPLY_STEPS    = 8           # bisection steps of the inversion supply
 SETTLE          = 0.1         # band around a rail, fraction of vdd
-JOBS            = 2           # ngspice processes at once
+JOBS            = 1           # signoff already runs benches side by side
 HOT             = 125.0
 COLD            = -40.0
 INIT_MARKER     = "qcrit_userinit_read"
@@ -675,6 +675,10 @@ def run_inversion(setup, options):
         return value
 
     at_low, at_high = difference(low), difference(high)
+    if at_low == 0 and at_high == 0:
+        raise QcritError(
+            f"Qcrit is the same at {HOT:g} C and {COLD:g} C at both {low:g} V"
+            f" and {high:g} V, so no inversion can be located")
     if at_low * at_high > 0:
         raise QcritError(
             f"Qcrit difference ({HOT:g} C minus {COLD:g} C) has the same sign"
@@ -694,17 +698,24 @@ def run_inversion(setup, options):
             ("difference_high_fc", at_high)]
 
 
+CORE_ROWS = 16
+CORE_COLUMNS = 16
+
+
 def core_deck(setup, core_path, state):
     """The core in hold with every cell stored, cell (15, 15) and the plain
-    cell holding state on their q nodes."""
-    core = read_text(core_path, "core netlist")
+    cell holding state on their q nodes. The core comes from the netlist of
+    the bench, schematic or extracted, unless a path is given."""
+    if core_path:
+        core = read_text(core_path, "core netlist")
+        includes = setup.includes + [core_path]
+    else:
+        core = "\n".join(setup.texts)
+        includes = setup.includes
     ports = subcircuit_ports("duiret_core", [core])
     lines = header_lines(setup.header, setup.vdd, setup.temperature)
-    lines += [f".include {Path(path).resolve()}" for path in setup.includes]
-    # KLU: the sparse solver takes minutes on the core's operating point
-    lines += [f".include {Path(core_path).resolve()}",
-              ".options klu",
-              "vsupply vdd 0 {vdd}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    lines += ["vsupply vdd 0 {vdd}"]
     names = []
     for port in ports:
         if port in ("vdd", "vss"):
@@ -718,20 +729,23 @@ def core_deck(setup, core_path, state):
         else:
             names.append(port)
     lines.append("xcore " + " ".join(names) + " duiret_core")
-    stored = []
-    for match in re.finditer(r"^x\S+\s+.*?\s(q\S*)\s+(qb\S*)\s+vdd vss", core,
-                             re.M):
-        q, qb = match.groups()
-        if q in ("qh", "qp"):
-            continue
-        stored.append(f".ic v(xcore.{q})=0 v(xcore.{qb})={{vdd}}")
+
+    # Storage nets keep the names that the array script gives them, in the
+    # schematic and in the extracted netlist alike.
+    pairs = [(f"q_r{row}_c{column}", f"qb_r{row}_c{column}")
+             for row in range(CORE_ROWS) for column in range(CORE_COLUMNS)
+             if (row, column) != (CORE_ROWS - 1, CORE_COLUMNS - 1)]
+    pairs += [(f"qd_r{row}", f"qbd_r{row}") for row in range(CORE_ROWS - 1)]
+    stored = [f".ic v(xcore.{q})=0 v(xcore.{qb})={{vdd}}" for q, qb in pairs
+              if re.search(rf"\b{q}\b", core) and re.search(rf"\b{qb}\b",
+                                                              core)]
+    if len(stored) != len(pairs):
+        raise QcritError(f"core netlist: {len(stored)} of {len(pairs)} "
+                         "storage net pairs found")
     level = "{vdd}" if state else "0"
     other = "0" if state else "{vdd}"
     stored.append(f".ic v(qh)={level} v(qbh)={other} "
                   f"v(qp)={level} v(qbp)={other}")
-    if len(stored) < 200:
-        raise QcritError(f"core netlist {core_path}: only {len(stored)} "
-                         "cells found")
     return lines + stored
 
 
@@ -810,7 +824,7 @@ def arguments(argv):
     hit = commands.add_parser("strike", parents=[common])
     hit.add_argument("--plain", default="plain_cell")
     hit.add_argument("--hard", default="duiret_cell")
-    hit.add_argument("--core", default="spice/duiret_core.spice")
+    hit.add_argument("--core", help="core netlist, if not in --netlist")
     hit.add_argument("--factor", default="1.26")
 
     inversion = commands.add_parser("inversion", parents=[common])

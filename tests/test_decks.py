@@ -1,0 +1,243 @@
+# ==============================================================================
+# test_decks.py : deck measures on sources with known answers
+# ==============================================================================
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.2
+VRET = 0.8
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+# ==============================================================================
+# Deck under test, its control block on ideal sources
+# ==============================================================================
+
+def control_block(text):
+    start = text.index("\n.control\n") + len("\n.control\n")
+    return text[start:text.index("\n.endc", start)]
+
+
+def saved_vectors(control):
+    names = []
+    for line in control.splitlines():
+        if line.startswith("save "):
+            names += re.findall(r"\b([vi])\(([^)]+)\)", line)
+    return names
+
+
+def initial_levels(text):
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith(".ic"):
+            for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+                levels[node] = {"{vdd}": VDD, "{vret}": VRET}.get(
+                    value, None) or float(value)
+    return levels
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time}n {level}" for time, level in points) + ")"
+
+
+def run_deck(folder, name, waves=None, elements=()):
+    """Runs the control block of bench/NAME with every saved voltage a
+    source (its .ic level unless waves names it) and every saved current
+    through a source of its own, loaded by the given elements."""
+    text = (ROOT / "bench" / name).read_text()
+    control = control_block(text)
+    levels = initial_levels(text) | {"vdd": VDD}
+    waves = waves or {}
+    lines = [f"* {name} on ideal sources"]
+    for index, (kind, vector) in enumerate(saved_vectors(control)):
+        if kind == "v":
+            wave = waves.get(vector, f"dc {levels.get(vector, 0.0)}")
+            lines.append(f"vsource{index} {vector} 0 {wave}")
+        else:
+            lines.append(f"{vector} node{index} 0 dc {VDD}")
+    lines += list(elements)
+    deck = folder / name
+    deck.write_text("\n".join(lines + [".control", control, ".endc",
+                                       ".end", ""]))
+    process = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                             capture_output=True, text=True, timeout=300)
+    figures = {key: float(value) for key, value in
+               FIGURE.findall(process.stdout) if re.fullmatch(
+                   r"[-+0-9.e]+", value)}
+    return process.stdout, figures
+
+
+def step(time, low, high, edge=0.02):
+    return pwl([(0, low), (time - edge / 2, low), (time + edge / 2, high)])
+
+
+# ==============================================================================
+# access.sp: the last output edge after the clock
+# ==============================================================================
+
+CLOCK = {"xfix.clk": step(22.05, 0, VDD, 0.1)}
+
+
+def output_edges(times):
+    return {f"q{bit}": step(time, 0, VDD) for bit, time in enumerate(times)}
+
+
+@pytest.mark.parametrize("slowest", [0, 15])
+def test_access_last_edge(tmp_path, slowest):
+    times = [22.3 + 0.01 * bit for bit in range(16)]
+    times[slowest] = 23.4
+    _, figures = run_deck(tmp_path, "access.sp", CLOCK | output_edges(times))
+    assert figures["clk_to_q_ns"] == pytest.approx(1.35, abs=0.005)
+
+
+def test_access_output_missing(tmp_path):
+    waves = CLOCK | output_edges([22.5] * 16)
+    waves["q9"] = "dc 0"
+    output, figures = run_deck(tmp_path, "access.sp", waves)
+    assert "clk_to_q_ns" not in figures
+    assert "no figure" in output
+
+
+def test_access_cell_moved(tmp_path):
+    waves = CLOCK | output_edges([22.5] * 16)
+    node = "xfix.xcore.q_r3_c4"
+    start = initial_levels((ROOT / "bench" / "access.sp").read_text())[node]
+    waves[node] = step(5.0, start, VDD - start)
+    output, figures = run_deck(tmp_path, "access.sp", waves)
+    assert "clk_to_q_ns" not in figures
+    assert "1 cells moved" in output
+
+
+# ==============================================================================
+# bitline.sp: the least split where SAE reaches the tail threshold
+# ==============================================================================
+
+# The probe draws 10 uA per volt of gate, so its 1.154 uA threshold lies at
+# 0.1154 V, which SAE ramping 0 to 1.2 V over 12.5 to 12.7 ns reaches at
+# 12.519 ns.
+PROBE = ["gprobe node_tail 0 tail_gate 0 1e-5"]
+RAMPS = {"tail_gate": pwl([(0, 0), (10, VDD)]),
+         "xfix.sae": pwl([(0, 0), (12.5, 0), (12.7, VDD)])}
+
+
+def splits(values):
+    waves = {}
+    for column, split in enumerate(values):
+        high, low = f"xfix.bl{column}", f"xfix.blb{column}"
+        if column % 2:
+            high, low = low, high
+        waves[high] = f"dc {VDD}"
+        waves[low] = pwl([(0, VDD), (12.519, VDD - split / 1e3),
+                          (14.5, VDD - 2 * split / 1e3)])
+    return waves
+
+
+def probe_run(folder, waves):
+    elements = [line.replace("node_tail", next(
+        f"node{index}" for index, (kind, name) in enumerate(saved_vectors(
+            control_block((ROOT / "bench" / "bitline.sp").read_text())))
+        if name == "vtail_drain")) for line in PROBE]
+    return run_deck(folder, "bitline.sp", waves, elements)
+
+
+@pytest.mark.parametrize("least", [0, 15])
+def test_bitline_least_split(tmp_path, least):
+    values = [300 + 10 * column for column in range(16)]
+    values[least] = 140
+    output, figures = probe_run(tmp_path, RAMPS | splits(values))
+    assert figures["tail_threshold_v"] == pytest.approx(0.1154, abs=0.002)
+    assert figures["diff_mv"] == pytest.approx(140, abs=1.5)
+
+
+def test_bitline_wrong_direction(tmp_path):
+    values = [300] * 16
+    values[6] = -50
+    _, figures = probe_run(tmp_path, RAMPS | splits(values))
+    assert figures["diff_mv"] == pytest.approx(-50, abs=1.5)
+
+
+def test_bitline_sense_never_fires(tmp_path):
+    waves = RAMPS | splits([300] * 16)
+    waves["xfix.sae"] = "dc 0"
+    _, figures = probe_run(tmp_path, waves)
+    assert "diff_mv" not in figures
+
+
+# ==============================================================================
+# leakage.sp: per-bit currents and the held states
+# ==============================================================================
+
+def leakage_run(folder, currents, lost=None):
+    text = (ROOT / "bench" / "leakage.sp").read_text()
+    vectors = saved_vectors(control_block(text))
+    elements = []
+    for index, (kind, name) in enumerate(vectors):
+        if kind == "i":
+            elements.append(f"isink{index} node{index} 0 dc {currents[name]}")
+    waves = {"hret": "dc 0.8", "hvdd": f"dc {VDD}",
+             "q_hr1": "dc 0.8", "q_pr1": "dc 0.8",
+             "q_hv1": f"dc {VDD}", "q_pv1": f"dc {VDD}"}
+    if lost:
+        waves[lost] = "dc 0.3"
+    return run_deck(folder, "leakage.sp", waves, elements)
+
+
+@pytest.mark.parametrize("hard, plain, ratio", [(3e-12, 2e-12, 1.5),
+                                                 (2e-12, 4e-12, 0.5)])
+def test_leakage_ratio(tmp_path, hard, plain, ratio):
+    currents = {"vhret": hard, "vpret": plain, "vhvdd": 2 * hard,
+                "vpvdd": plain}
+    _, figures = leakage_run(tmp_path, currents)
+    assert figures["hard_ret_pa"] == pytest.approx(hard / 2 * 1e12, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert figures["ratio_vdd"] == pytest.approx(2 * ratio, rel=1e-3)
+
+
+@pytest.mark.parametrize("node", ["q_hr1", "q_pv1"])
+def test_leakage_lost_state(tmp_path, node):
+    currents = {"vhret": 3e-12, "vpret": 2e-12, "vhvdd": 3e-12,
+                "vpvdd": 2e-12}
+    output, figures = leakage_run(tmp_path, currents, lost=node)
+    assert "ratio" not in figures
+    assert "lost its state" in output
+
+
+# ==============================================================================
+# pattern.sp: bits read and cells off their expected bit
+# ==============================================================================
+
+# Cells held at their start words (the inverse checkerboard) are checked at
+# 66 points: after the settling cycle, after each of the 16 upward writes,
+# after each of the 32 downward reads and writes, when the supply returns and
+# after each of the 16 final reads. They are wrong wherever a row holds the
+# checkerboard: 16 * (1 + ... + 16) cells during the writes, as many during
+# the downward reads, and 16 * (0 + ... + 15) after the inverse writes.
+HELD_WRONG = 16 * 136 + 16 * 136 + 16 * 120
+
+
+def test_pattern_counts(tmp_path):
+    # Outputs held low read every expected 0, half of 512 bits
+    _, figures = run_deck(tmp_path, "pattern.sp")
+    assert figures["bits_correct"] == 256
+    assert figures["cells_wrong"] == HELD_WRONG
+
+
+# A cell that flips before the first check is right, not wrong, at the points
+# where its row holds the checkerboard, and wrong at all others. Row 0 holds
+# it from the first write to its inverse write, the 48th cycle: 47 points.
+# Row 15 holds it from the 16th cycle to the 18th: 2 points.
+@pytest.mark.parametrize("node, board_points",
+                         [("xdut.xarray.q_r0_c0", 47),
+                          ("xdut.xarray.q_r15_c15", 2)])
+def test_pattern_disturbed_cell(tmp_path, node, board_points):
+    text = (ROOT / "bench" / "pattern.sp").read_text()
+    start = initial_levels(text)[node]
+    _, figures = run_deck(tmp_path, "pattern.sp",
+                          {node: step(1.0, start, VDD - start)})
+    assert figures["cells_wrong"] == (HELD_WRONG - board_points
+                                      + (66 - board_points))
