@@ -39,6 +39,9 @@ proc read_file {path} {
 file mkdir $work
 set base [read_file $config]
 append base "\n\[\[bench\]\]\nname = \"pattern16\"\ndeck = \"bench/pattern16.sp\"\n"
+
+# The tighter runs take several times longer than a bench's default limit
+regsub -all {(name = "(write|access|bitline)"\n)} $base "\\1minutes = 120\n" base
 foreach {name options} $sets {
     set text $base
     if {$options ne ""} {
@@ -93,7 +96,7 @@ foreach run $runs {
         }
     }
     if {![llength $figures]} {
-        set figures "no figure, see $log"
+        set figures [list "no figure, see $log"]
         set failed 1
     }
     puts "| $set | $bench | $corner | [join $figures {, }] |"

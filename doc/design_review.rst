@@ -26,9 +26,10 @@ eased by any fix.
        as a strike does. Long input channels would push the write ratio to
        1.4 or more before the Qcrit ratio reaches 1.6.
      - serious
-     - Minimum-length input devices, tri-state drive sized for hold-mode
-       restoring current, and a sizing sweep of the Qcrit, write and
-       leakage ratios before the cell sizes were fixed.
+     - Narrow input devices, wide enables that add hold-mode restoring
+       current without leakage of their own, a PMOS input of 0.18 um
+       because it leaks less at ff_hot, and a sizing sweep of the Qcrit,
+       write and leakage ratios before the cell sizes were fixed.
      - ``make sweep`` (table in ``sweep/results.md``); rows
        qcrit_ratio_hold, qcrit_ratio_retention, write_time_ratio,
        hold_leakage_ratio
@@ -218,3 +219,25 @@ rerun at single corners. The table lists each finding with its fix.
      - pytest cases on ideal sources with known answers, in both orders,
        with missing or garbled inputs. The driver runs one process.
      - tests/test_decks.py and tests/test_qcrit.py
+   * - 22
+     - The cell was compared only with a plain cell of its own core, and
+       barely beat a 6T cell upsized to the same leakage, losing at
+       ss_cold, 0.8 V.
+     - serious
+     - The sweep adds 6T cells scaled by 1.5, 1.7, 1.8 and 2. The enables
+       were widened (NMOS 0.40 um, PMOS 0.30 um) and the PMOS input
+       lengthened to 0.18 um, and the sweep's row carries the drawn WL and
+       WLB wire. The write target of 1.2 is not met with these sizes, and
+       results.md says where the cell wins and by how much.
+     - ``make sweep`` (``sweep/results.md``); rows qcrit_ratio_hold,
+       write_time_ratio, hold_leakage_ratio on the extracted cells
+   * - 23
+     - Found on the extracted core: the drawn WL carries 79 fF of wire, so
+       SAE fired as WL crossed mid-rail and the first access read column 0
+       wrong.
+     - serious
+     - The sense delay stages are 0.26 um long, which moves SAE about
+       320 ps later, and the schematic array carries the extracted wire
+       loads, so the macro runs see the drawn lines.
+     - rows bitline_diff and clk_to_q on the critical path, pattern and
+       address on the macro

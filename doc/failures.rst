@@ -176,3 +176,19 @@ to a bare ``vdd`` instead of ``{vdd}``, because the line wrapper takes its
 text apart as a Tcl list and drops one level of braces. The generator now
 writes a placeholder and substitutes ``{vdd}`` after wrapping, as the
 earlier version did.
+
+18. Sense enable ahead of the drawn wordline
+============================================
+
+The first access run on the extracted core at tt moved no output of column
+0, and on the critical path nine outputs stayed put. The drawn wordline
+carries 79 fF of wire against the 6 fF estimate in the schematic array, so
+its 10 to 90% rise took 225 ps instead of 60 ps, and WL15 crossed mid-rail
+604 ps after the clock, 5 ps before SAE. The split at the tail threshold was
+about 10 mV. The ten sense delay stages were lengthened to 0.26 um, which
+moved SAE 320 ps later and gave a split of 516 mV on column 15 in a single
+run at tt (critical path, no mismatch). Four and six long stages gave 108
+and 228 mV. The wordline driver was kept, because a faster edge raises the
+write time ratio. The schematic array now carries the extracted wire loads
+(bitline 14.1 fF, WL 78.7 fF, WLB 49.9 fF, q 1.6 fF and qb 1.7 fF), so the
+pattern, address and supply runs see the drawn lines.

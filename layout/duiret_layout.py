@@ -1,5 +1,5 @@
 # ==============================================================================
-# duiret_layout.py : draws duiret_cell, plain_cell and duiret_core
+# duiret_layout.py : draws the bit cells, the core and its critical path
 # ==============================================================================
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
@@ -24,6 +24,21 @@ COLUMNS = 16
 # The row line that drives each gate. The tri-state enables must stay off
 # while their row is written: the PMOS enable on WL, the NMOS enable on WLB.
 GATE_LINES = {"pg": "wl", "tpe": "wl", "tne": "wlb"}
+
+# ------------------------------------------------------------------------------
+# Cell kinds
+# ------------------------------------------------------------------------------
+# Devices drawn in each kind of cell
+ROLES = {"hardened": ["pg", "pd", "pu", "tne", "tni", "tpe", "tpi"],
+         "plain":    ["pg", "pd", "pu"],
+         "load":     ["pg"]}
+
+# Gate column of each device, a Frame attribute
+COLUMN_OF = {"pg": "x_pg", "tne": "x_en", "tpe": "x_en", "tni": "x_in", "tpi": "x_in",
+             "pd": "x_inv", "pu": "x_inv"}
+
+# Positions of the critical-path variant that hold a load cell
+LOADS = frozenset((row, column) for row in range(ROWS - 1) for column in range(COLUMNS - 1))
 
 # ------------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -276,69 +291,28 @@ class Frame:
         return x if half == "q" else self.width - x
 
 
-def draw_half(pen, frame, node, hardened):
+def strip(pen, bar, y):
+    pen.box("metal1", bar.left, min(bar.bottom, y), bar.right, max(bar.top, y))
+
+
+def join(pen, left, right):
+    bottom = max(left.bottom, right.bottom)
+    top = min(left.top, right.top)
+    pen.box("metal1", left.left, bottom, right.right, top)
+
+
+def draw_half(pen, frame, node, kind):
     """One storage node with its devices, drawn left of the centre line."""
-    other = "qb" if node == "q" else "q"
-    names = {role: "%s_%s" % (role, node) for role in
-             ("pg", "tne", "tni", "pd", "tpe", "tpi", "pu")}
-    roles = ["pg", "pd", "pu"] + (["tne", "tni", "tpe", "tpi"] if hardened else [])
-    column = {"pg": frame.x_pg, "tne": frame.x_en, "tpe": frame.x_en,
-              "tni": frame.x_in, "tpi": frame.x_in, "pd": frame.x_inv, "pu": frame.x_inv}
     placed = {}
-    for role in roles:
-        device = frame.devices[names[role]]
+    for role in ROLES[kind]:
+        device = frame.devices["%s_%s" % (role, node)]
         y = frame.y_nmos if device.kind == "nmos" else frame.y_pmos
-        placed[role] = Placed(pen, device, column[role], y)
+        placed[role] = Placed(pen, device, getattr(frame, COLUMN_OF[role]), y)
 
-    def strip(bar, y):
-        pen.box("metal1", bar.left, min(bar.bottom, y), bar.right, max(bar.top, y))
-
-    def join(left, right):
-        bottom = max(left.bottom, right.bottom)
-        top = min(left.top, right.top)
-        pen.box("metal1", left.left, bottom, right.right, top)
-
-    # supplies
-    strip(placed["pd"].bar("left"), RAIL / 2)
-    strip(placed["pu"].bar("left"), frame.height - RAIL / 2)
-    if hardened:
-        strip(placed["tni"].bar("right"), RAIL / 2)
-        strip(placed["tpi"].bar("right"), frame.height - RAIL / 2)
-        join(placed["tni"].bar("right"), placed["pd"].bar("left"))
-        join(placed["tpi"].bar("right"), placed["pu"].bar("left"))
-
-    # tri-state internal nodes
-    if hardened:
-        join(placed["tne"].bar("right"), placed["tni"].bar("left"))
-        join(placed["tpe"].bar("right"), placed["tpi"].bar("left"))
-
-    # storage node
-    y_line = frame.y_line[node]
-    node_bars = [placed["pg"].bar("right"), placed["pd"].bar("right"), placed["pu"].bar("right")]
-    if hardened:
-        node_bars += [placed["tne"].bar("left"), placed["tpe"].bar("left")]
-    for bar in node_bars:
-        strip(bar, y_line)
-    x_pad = frame.x_node
-    left = min(bar.left for bar in node_bars)
-    pen.box("metal1", left, y_line - 0.08, x_pad, y_line + 0.08)
-    pen.square("metal1", x_pad, y_line, PAD)
-    pen.square("cont", x_pad, y_line, CONT)
-    pen.square("poly", x_pad, y_line, PAD)
-
-    # storage node onto the other half's inverter gates
-    far_gate = frame.x_in if hardened else frame.x_inv
-    far_length = max(frame.devices["%s_%s" % (role, other)].l
-                     for role in (("tni", "tpi") if hardened else ("pd", "pu")))
-    pen.box("poly", x_pad, y_line - 0.065, frame.width - far_gate + far_length / 2, y_line + 0.065)
-
-    # inverter gates through the gap
-    pairs = [("pd", "pu")] + ([("tni", "tpi")] if hardened else [])
-    for low, high in pairs:
-        low_poly, high_poly = placed[low].poly(), placed[high].poly()
-        half = max(low_poly.width(), high_poly.width()) / 2
-        x = column[low]
-        pen.box("poly", x - half, low_poly.top - 0.01, x + half, high_poly.bottom + 0.01)
+    if kind == "load":
+        tie_inner(pen, frame, node, placed)
+    else:
+        wire_node(pen, frame, node, placed, kind == "hardened")
 
     # bitline contact
     bitline_bar = placed["pg"].bar("left")
@@ -348,7 +322,7 @@ def draw_half(pen, frame, node, hardened):
 
     # row-line gates: poly landing, Metal1 to the stub, Metal2 stub over both straps
     gates = [("pg", frame.y_pad_low)]
-    if hardened:
+    if kind == "hardened":
         gates += [("tne", frame.y_pad_low), ("tpe", frame.y_pad_high)]
     for role, y_pad in gates:
         gate = placed[role].poly()
@@ -370,13 +344,72 @@ def draw_half(pen, frame, node, hardened):
     return placed
 
 
-def draw_body(layout, name, frame, hardened):
+def tie_inner(pen, frame, node, placed):
+    """The load cell's pass device, its inner terminal run to the vss rail."""
+    # The inner terminal goes to vss rather than floating, so that the bitline
+    # keeps the off pass device's leakage and no node is left without a DC path.
+    bar = placed["pg"].bar("right")
+    y_line = frame.y_line[node]
+    x_tie = frame.x_en
+    strip(pen, bar, y_line)
+    pen.box("metal1", bar.left, y_line - 0.08, x_tie + 0.08, y_line + 0.08)
+    pen.box("metal1", x_tie - 0.08, RAIL / 2, x_tie + 0.08, y_line + 0.08)
+
+
+def wire_node(pen, frame, node, placed, hardened):
+    """Supplies, storage node and cross-coupling of a full cell's half."""
+    other = "qb" if node == "q" else "q"
+
+    # supplies
+    strip(pen, placed["pd"].bar("left"), RAIL / 2)
+    strip(pen, placed["pu"].bar("left"), frame.height - RAIL / 2)
+    if hardened:
+        strip(pen, placed["tni"].bar("right"), RAIL / 2)
+        strip(pen, placed["tpi"].bar("right"), frame.height - RAIL / 2)
+        join(pen, placed["tni"].bar("right"), placed["pd"].bar("left"))
+        join(pen, placed["tpi"].bar("right"), placed["pu"].bar("left"))
+
+    # tri-state internal nodes
+    if hardened:
+        join(pen, placed["tne"].bar("right"), placed["tni"].bar("left"))
+        join(pen, placed["tpe"].bar("right"), placed["tpi"].bar("left"))
+
+    # storage node
+    y_line = frame.y_line[node]
+    node_bars = [placed["pg"].bar("right"), placed["pd"].bar("right"), placed["pu"].bar("right")]
+    if hardened:
+        node_bars += [placed["tne"].bar("left"), placed["tpe"].bar("left")]
+    for bar in node_bars:
+        strip(pen, bar, y_line)
+    x_pad = frame.x_node
+    left = min(bar.left for bar in node_bars)
+    pen.box("metal1", left, y_line - 0.08, x_pad, y_line + 0.08)
+    pen.square("metal1", x_pad, y_line, PAD)
+    pen.square("cont", x_pad, y_line, CONT)
+    pen.square("poly", x_pad, y_line, PAD)
+
+    # storage node onto the other half's inverter gates
+    far_gate = frame.x_in if hardened else frame.x_inv
+    far_length = max(frame.devices["%s_%s" % (role, other)].l
+                     for role in (("tni", "tpi") if hardened else ("pd", "pu")))
+    pen.box("poly", x_pad, y_line - 0.065, frame.width - far_gate + far_length / 2, y_line + 0.065)
+
+    # inverter gates through the gap
+    pairs = [("pd", "pu")] + ([("tni", "tpi")] if hardened else [])
+    for low, high in pairs:
+        low_poly, high_poly = placed[low].poly(), placed[high].poly()
+        half = max(low_poly.width(), high_poly.width()) / 2
+        x = getattr(frame, COLUMN_OF[low])
+        pen.box("poly", x - half, low_poly.top - 0.01, x + half, high_poly.bottom + 0.01)
+
+
+def draw_body(layout, name, frame, kind):
     """The bit cell without its row straps and strap vias."""
     cell = layout.create_cell(name)
     pen = Pen(layout, cell)
     mirror = pya.DCplxTrans(1.0, 180.0, True, frame.width, 0.0)
-    placed = {"q": draw_half(pen, frame, "q", hardened),
-              "qb": draw_half(Pen(layout, cell, mirror), frame, "qb", hardened)}
+    placed = {"q": draw_half(pen, frame, "q", kind),
+              "qb": draw_half(Pen(layout, cell, mirror), frame, "qb", kind)}
     width, height = frame.width, frame.height
 
     # rails and ties
@@ -399,7 +432,8 @@ def draw_body(layout, name, frame, hardened):
             if p.device.kind == "pmos":
                 for shape in p.device.cell.shapes(layout.layer(*LAYERS["psd"])).each():
                     psd += shape.dbox.moved(pya.DVector(p.dx, p.dy)).transformed(trans)
-    pen.box("psd", psd.left, psd.bottom, psd.right, psd.top)
+    if not psd.empty():
+        pen.box("psd", psd.left, psd.bottom, psd.right, psd.top)
 
     # The PCells mark their terminals as pins; only the top cells carry ports.
     cell.flatten(-1, False)
@@ -454,8 +488,8 @@ def leaf_top(layout, name, body, frame, hardened):
 # ==============================================================================
 # Core
 # ==============================================================================
-def core_top(layout, hard_body, plain_body, frame):
-    top = layout.create_cell("duiret_core")
+def core_top(layout, name, bodies, frame, loads=frozenset()):
+    top = layout.create_cell(name)
     pen = Pen(layout, top)
     width, height = frame.width, frame.height
     right = (COLUMNS + 1) * width
@@ -469,9 +503,15 @@ def core_top(layout, hard_body, plain_body, frame):
     # cells
     for row in range(ROWS):
         for column in range(COLUMNS + 1):
-            plain = column == COLUMNS and row == ROWS - 1
             trans = place(row, column)
-            top.insert(pya.DCellInstArray((plain_body if plain else hard_body).cell_index(), trans))
+            if (row, column) in loads:
+                top.insert(pya.DCellInstArray(bodies["load"].cell_index(), trans))
+                for half in ("q", "qb"):
+                    strap_via(Pen(layout, top, trans), frame, half, "pg")
+                continue
+
+            plain = column == COLUMNS and row == ROWS - 1
+            top.insert(pya.DCellInstArray(bodies["plain" if plain else "hardened"].cell_index(), trans))
             cell_pen = Pen(layout, top, trans)
             for half in ("q", "qb"):
                 for role in gate_roles(not plain):
@@ -564,12 +604,14 @@ def main():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     frame = Frame(layout, hard_sizes)
-    hard_body = draw_body(layout, "duiret_bit", frame, True)
-    plain_body = draw_body(layout, "plain_bit", frame, False)
+    bodies = {"hardened": draw_body(layout, "duiret_bit", frame, "hardened"),
+              "plain":    draw_body(layout, "plain_bit", frame, "plain"),
+              "load":     draw_body(layout, "load_bit", frame, "load")}
 
-    cells = {"duiret_cell": leaf_top(layout, "duiret_cell", hard_body, frame, True),
-             "plain_cell": leaf_top(layout, "plain_cell", plain_body, frame, False),
-             "duiret_core": core_top(layout, hard_body, plain_body, frame)}
+    cells = {"duiret_cell": leaf_top(layout, "duiret_cell", bodies["hardened"], frame, True),
+             "plain_cell":  leaf_top(layout, "plain_cell", bodies["plain"], frame, False),
+             "duiret_core": core_top(layout, "duiret_core", bodies, frame),
+             "duiret_path": core_top(layout, "duiret_path", bodies, frame, LOADS)}
     for name, top in cells.items():
         write(layout, top, name)
     print("cell %.3f x %.3f um" % (frame.width, frame.height))

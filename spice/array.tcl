@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# array.tcl : types out duiret_array.spice and duiret_core.spice
+# array.tcl : types out the array, the core and its critical path
 # ==============================================================================
 # Run from spice/: tclsh array.tcl
 
@@ -10,14 +10,16 @@ set rows    16
 set columns 16
 
 # ------------------------------------------------------------------------------
-# Estimated wire loads
+# Wire loads of the macro array
 # ------------------------------------------------------------------------------
-# Cell pitch taken as 3.0 um wide and 2.5 um tall, at about 0.12 fF/um of
-# Metal2 for bitlines and Metal3 for the row lines. The drawn core carries
-# none of these: its loads come from extraction.
-set bitline_wire_ff  5.0
-set row_wire_ff      6.0
-set node_wire_ff     0.2
+# Taken from the extracted duiret_core (signoff extract, typical
+# capacitances), as the sum of every capacitor on the net. Coupling to other
+# nets is lumped to vss. The drawn core and its path carry none of these.
+set bitline_wire_ff  14.1
+set wl_wire_ff       78.7
+set wlb_wire_ff      49.9
+set q_wire_ff        1.6
+set qb_wire_ff       1.7
 
 proc port_list {rows columns} {
     set names {}
@@ -42,26 +44,69 @@ proc cell_lines {rows columns} {
     return $out
 }
 
-proc wire_lines {rows columns bitline_ff row_ff} {
+proc wire_lines {rows columns bitline_ff wl_ff wlb_ff} {
     set out ""
     for {set c 0} {$c < $columns} {incr c} {
         append out [format "cw_bl%-3d bl%-3d vss %.1ff\n" $c $c $bitline_ff]
         append out [format "cw_blb%-2d blb%-2d vss %.1ff\n" $c $c $bitline_ff]
     }
     for {set r 0} {$r < $rows} {incr r} {
-        append out [format "cw_wl%-3d wl%-3d vss %.1ff\n" $r $r $row_ff]
-        append out [format "cw_wlb%-2d wlb%-2d vss %.1ff\n" $r $r $row_ff]
+        append out [format "cw_wl%-3d wl%-3d vss %.1ff\n" $r $r $wl_ff]
+        append out [format "cw_wlb%-2d wlb%-2d vss %.1ff\n" $r $r $wlb_ff]
     }
     return $out
 }
 
+# Critical path: row 15 and column 15 whole, a load cell elsewhere
+proc path_lines {rows columns} {
+    set out ""
+    for {set r 0} {$r < $rows} {incr r} {
+        append out "\n* row $r\n"
+        for {set c 0} {$c < $columns} {incr c} {
+            if {$r == $rows - 1 || $c == $columns - 1} {
+                append out [format "xr%dc%-3d bl%-2d blb%-2d wl%-2d wlb%-2d q_r%d_c%d qb_r%d_c%d vdd vss duiret_cell\n" \
+                    $r $c $c $c $r $r $r $c $r $c]
+            } else {
+                append out [format "xr%dc%-3d bl%-2d blb%-2d wl%-2d vss load_cell\n" $r $c $c $c $r]
+            }
+        }
+    }
+    return $out
+}
+
+# The 17th column carries the plain cell on row 15 and 15 hardened dummies
+# above it, held with WL low, so that blp and blbp see 16 cells like bl15.
+proc plain_column {rows} {
+    set last [expr {$rows - 1}]
+    set out "\n* plain column\n"
+    for {set r 0} {$r < $last} {incr r} {
+        append out [format "xr%dp     blp blbp vss vdd qd_r%d qbd_r%d vdd vss duiret_cell\n" $r $r $r]
+    }
+    append out [format "xr%dp     blp blbp wl%d qp qbp vdd vss plain_cell\n" $last $last]
+    return $out
+}
+
+# Parameters of one device of duiret_cell.spice, past its model name
+proc cell_device {name} {
+    set handle [open duiret_cell.spice]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [lindex [split $line {$}] 0]]
+        if {[string equal -nocase [lindex $words 0] $name]} {
+            return [lrange $words 5 end]
+        }
+    }
+    error "duiret_cell.spice has no $name"
+}
+
 # Storage node wiring of each cell
-proc node_lines {rows columns node_ff} {
+proc node_lines {rows columns q_ff qb_ff} {
     set out ""
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
-            append out [format "cw_q_r%d_c%d q_r%d_c%d vss %.1ff\n" $r $c $r $c $node_ff]
-            append out [format "cw_qb_r%d_c%d qb_r%d_c%d vss %.1ff\n" $r $c $r $c $node_ff]
+            append out [format "cw_q_r%d_c%d q_r%d_c%d vss %.1ff\n" $r $c $r $c $q_ff]
+            append out [format "cw_qb_r%d_c%d qb_r%d_c%d vss %.1ff\n" $r $c $r $c $qb_ff]
         }
     }
     return $out
@@ -77,28 +122,55 @@ puts $file ".subckt duiret_array"
 puts $file [wrap [concat $ports vdd vss]]
 puts -nonewline $file [cell_lines $rows $columns]
 puts $file "\n* wire loads, estimated"
-puts -nonewline $file [wire_lines $rows $columns $bitline_wire_ff $row_wire_ff]
-puts -nonewline $file [node_lines $rows $columns $node_wire_ff]
+puts -nonewline $file [wire_lines $rows $columns $bitline_wire_ff $wl_wire_ff $wlb_wire_ff]
+puts -nonewline $file [node_lines $rows $columns $q_wire_ff $qb_wire_ff]
 puts $file ".ends duiret_array"
 close $file
 
 # ------------------------------------------------------------------------------
 # duiret_core
 # ------------------------------------------------------------------------------
-# The 17th column carries the plain cell on row 15 and 15 hardened dummies
-# above it, held with WL low, so that blp and blbp see 16 cells like bl15.
 set last [expr {$rows - 1}]
+set strike [list "q_r${last}_c15 qb_r${last}_c15" "qh qbh"]
 set file [open duiret_core.spice w]
 puts -nonewline $file [banner duiret_core.spice "array, plain column and strike nodes"]
 puts $file ".subckt duiret_core"
 puts $file [wrap [concat $ports blp blbp qh qbh qp qbp vdd vss]]
-set body [cell_lines $rows $columns]
-set body [string map [list "q_r${last}_c15 qb_r${last}_c15" "qh qbh"] $body]
-puts -nonewline $file $body
-puts $file "\n* plain column"
-for {set r 0} {$r < $last} {incr r} {
-    puts $file [format "xr%dp     blp blbp vss vdd qd_r%d qbd_r%d vdd vss duiret_cell" $r $r $r]
-}
-puts $file [format "xr%dp     blp blbp wl%d qp qbp vdd vss plain_cell" $last $last]
+puts -nonewline $file [string map $strike [cell_lines $rows $columns]]
+puts -nonewline $file [plain_column $rows]
 puts $file ".ends duiret_core"
+close $file
+
+# ------------------------------------------------------------------------------
+# load_cell
+# ------------------------------------------------------------------------------
+# The pass devices are copied from duiret_cell.spice on every run, so that a
+# resize there reaches the drawn load cells and this schematic alike.
+set file [open load_cell.spice w]
+puts -nonewline $file [banner load_cell.spice "pass devices of a bit cell, as bitline load"]
+puts $file ".subckt load_cell bl blb wl vss"
+puts $file ""
+puts $file "* The inner terminals sit on vss, so that each bitline keeps the off pass"
+puts $file "* device's drain junction and leakage and no node floats."
+foreach {name line} {xpg_q bl xpg_qb blb} {
+    puts $file [format "%-8s %-6s wl   vss    vss  %s   \$ as %s of duiret_cell" \
+        $name $line [cell_device $name] $name]
+}
+puts $file ".ends load_cell"
+close $file
+
+# ------------------------------------------------------------------------------
+# duiret_path
+# ------------------------------------------------------------------------------
+# The critical-path variant of duiret_core, with the same ports. It includes
+# load_cell.spice because no listed block carries that subcircuit.
+set file [open duiret_path.spice w]
+puts -nonewline $file [banner duiret_path.spice "critical row and column of the core"]
+puts $file ".include load_cell.spice"
+puts $file ""
+puts $file ".subckt duiret_path"
+puts $file [wrap [concat $ports blp blbp qh qbh qp qbp vdd vss]]
+puts -nonewline $file [string map $strike [path_lines $rows $columns]]
+puts -nonewline $file [plain_column $rows]
+puts $file ".ends duiret_path"
 close $file

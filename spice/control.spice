@@ -50,29 +50,30 @@ xwen2_p  wen    wen_m  vdd    vdd  sg13_lv_pmos w=16.0u l=0.13u ng=1   $ twice t
 * ------------------------------------------------------------------------------
 * Sense delay
 * ------------------------------------------------------------------------------
-* Minimum-length stages are used so that the delay tracks the cell read
-* current over the corners. Each pair of stages adds about 45 ps at tt.
+* The stages are twice minimum length because the drawn wordline, with 79 fF
+* of wire, reaches mid-rail about 600 ps after clk at tt. With minimum-length
+* stages SAE fired as WL crossed mid-rail; the long stages add about 320 ps.
 * The count must stay even, and the last stage feeds xsae0_nb and xsae0_pb.
-xsd1_n   sd1    rd     vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd1_p   sd1    rd     vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd2_n   sd2    sd1    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd2_p   sd2    sd1    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd3_n   sd3    sd2    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd3_p   sd3    sd2    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd4_n   sd4    sd3    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd4_p   sd4    sd3    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd5_n   sd5    sd4    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd5_p   sd5    sd4    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd6_n   sd6    sd5    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd6_p   sd6    sd5    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd7_n   sd7    sd6    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd7_p   sd7    sd6    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd8_n   sd8    sd7    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd8_p   sd8    sd7    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd9_n   sd9    sd8    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd9_p   sd9    sd8    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
-xsd10_n  sd10   sd9    vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, delay stage
-xsd10_p  sd10   sd9    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ twice the NMOS
+xsd1_n   sd1    rd     vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd1_p   sd1    rd     vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd2_n   sd2    sd1    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd2_p   sd2    sd1    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd3_n   sd3    sd2    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd3_p   sd3    sd2    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd4_n   sd4    sd3    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd4_p   sd4    sd3    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd5_n   sd5    sd4    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd5_p   sd5    sd4    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd6_n   sd6    sd5    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd6_p   sd6    sd5    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd7_n   sd7    sd6    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd7_p   sd7    sd6    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd8_n   sd8    sd7    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd8_p   sd8    sd7    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd9_n   sd9    sd8    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd9_p   sd9    sd8    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd10_n  sd10   sd9    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd10_p  sd10   sd9    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
 
 * ------------------------------------------------------------------------------
 * Sense enable
@@ -92,21 +93,18 @@ xsae3_p  sae    sae_s2 vdd    vdd  sg13_lv_pmos w=10.0u l=0.13u ng=1   $ sharp s
 * ------------------------------------------------------------------------------
 * Write pulse delay
 * ------------------------------------------------------------------------------
-* Long-channel stages keep the write pulse near 2 ns at every corner. Each
-* stage adds about 0.45 ns at tt. The count must stay even.
+* Two long-channel stages end the write about 0.4 ns after the hardened cell
+* flips at ss_cold, so the high phase of a 6 ns cycle holds the whole write
+* pulse. Each stage adds about 0.45 ns at tt. The count must stay even.
 xwd1_n   wd1    wr     vss    vss  sg13_lv_nmos w=0.15u l=1.10u ng=1   $ long channel, delay stage
 xwd1_p   wd1    wr     vdd    vdd  sg13_lv_pmos w=0.30u l=1.10u ng=1   $ long channel, twice the NMOS
 xwd2_n   wd2    wd1    vss    vss  sg13_lv_nmos w=0.15u l=1.10u ng=1   $ long channel, delay stage
 xwd2_p   wd2    wd1    vdd    vdd  sg13_lv_pmos w=0.30u l=1.10u ng=1   $ long channel, twice the NMOS
-xwd3_n   wd3    wd2    vss    vss  sg13_lv_nmos w=0.15u l=1.10u ng=1   $ long channel, delay stage
-xwd3_p   wd3    wd2    vdd    vdd  sg13_lv_pmos w=0.30u l=1.10u ng=1   $ long channel, twice the NMOS
-xwd4_n   wd4    wd3    vss    vss  sg13_lv_nmos w=0.15u l=1.10u ng=1   $ long channel, delay stage
-xwd4_p   wd4    wd3    vdd    vdd  sg13_lv_pmos w=0.30u l=1.10u ng=1   $ long channel, twice the NMOS
 
 xwend_na wend_b wr     wend_s vss  sg13_lv_nmos w=0.80u l=0.13u ng=1   $ stack of two, drives the wen gate as well
-xwend_nb wend_s wd4    vss    vss  sg13_lv_nmos w=0.80u l=0.13u ng=1   $ stack of two, end of the write delay
+xwend_nb wend_s wd2    vss    vss  sg13_lv_nmos w=0.80u l=0.13u ng=1   $ stack of two, end of the write delay
 xwend_pa wend_b wr     vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1   $ parallel pull-up
-xwend_pb wend_b wd4    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1   $ parallel pull-up
+xwend_pb wend_b wd2    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1   $ parallel pull-up
 
 * ------------------------------------------------------------------------------
 * Wordline enable

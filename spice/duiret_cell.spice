@@ -16,20 +16,20 @@ xpg_qb   blb    wl   qb     vss  sg13_lv_nmos w=0.20u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Tri-state q to qb
 * ------------------------------------------------------------------------------
-* NMOS 0.22 um keeps the Qcrit ratio at 1.08 V 8% above its limit at every
-* swept corner. A wider PMOS half adds leakage at ff_hot and fights the write
-* while WL rises, so it stays at minimum. Lengths are minimum because the write
-* sees every gate on the node.
-xtpi_qb  pi_qb  q    vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1   $ input, minimum
-xtpe_qb  qb     wl   pi_qb  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1   $ enable on WL, next to the node
-xtne_qb  qb     wlb  ni_qb  vss  sg13_lv_nmos w=0.22u l=0.13u ng=1   $ enable on WLB, next to the node
-xtni_qb  ni_qb  q    vss    vss  sg13_lv_nmos w=0.22u l=0.13u ng=1   $ input, restoring current in hold
+* The enables conduct in hold and leak nothing of their own, so they carry the
+* extra restoring current. The inputs stay narrow because their off current is
+* the cell's added leakage. A longer NMOS input leaks more in this kit, while a
+* longer PMOS input leaks less at ff_hot.
+xtpi_qb  pi_qb  q    vdd    vdd  sg13_lv_pmos w=0.15u l=0.18u ng=1   $ input, long channel cuts ff_hot leakage
+xtpe_qb  qb     wl   pi_qb  vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ enable on WL, holds the one node
+xtne_qb  qb     wlb  ni_qb  vss  sg13_lv_nmos w=0.40u l=0.13u ng=1   $ enable on WLB, holds the zero node
+xtni_qb  ni_qb  q    vss    vss  sg13_lv_nmos w=0.22u l=0.13u ng=1   $ input, least leakage of the NMOS widths
 
 * ------------------------------------------------------------------------------
 * Tri-state qb to q
 * ------------------------------------------------------------------------------
-xtpi_q   pi_q   qb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-xtpe_q   q      wl   pi_q   vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-xtne_q   q      wlb  ni_q   vss  sg13_lv_nmos w=0.22u l=0.13u ng=1
+xtpi_q   pi_q   qb   vdd    vdd  sg13_lv_pmos w=0.15u l=0.18u ng=1
+xtpe_q   q      wl   pi_q   vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1
+xtne_q   q      wlb  ni_q   vss  sg13_lv_nmos w=0.40u l=0.13u ng=1
 xtni_q   ni_q   qb   vss    vss  sg13_lv_nmos w=0.22u l=0.13u ng=1
 .ends duiret_cell

@@ -7,7 +7,10 @@
 # Sizes (um)
 # ------------------------------------------------------------------------------
 # The last WL and WLB stages are subcircuit parameters, so a sweep can set the
-# wordline edge on the instance line without a new netlist.
+# wordline edge on the instance line without a new netlist. The tri-state's
+# PMOS enable fights a write until WL nears the supply, so a slow WL edge
+# keeps the write ratio down. With the 79 fF of drawn WL wire, 3.2 um gives a
+# 225 ps edge at tt.
 set wl_wp_default    3.2
 set wl_wn_default    1.6
 set wlb_wp_default   2.4

@@ -16,6 +16,9 @@ if {$override ne ""} {
     set destination $work
 }
 set kit      [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+
+# Solver settings of signoff/duiret.toml [spice], never looser
+set options  "method=gear reltol=1e-4 chgtol=1e-15 klu"
 set env(PDK) ihp-sg13g2
 
 # ------------------------------------------------------------------------------
@@ -36,17 +39,19 @@ set judged ff_hot
 set scales {1.5 1.7 1.8 2.0}
 
 # Hardened sizes: tri-state NMOS input and enable, PMOS input and enable,
-# each width/length in um. Point "cell" is duiret_cell.spice unchanged.
+# each width/length in um, over those of duiret_cell.spice. Point "cell" is
+# duiret_cell.spice unchanged, "landed" the sizes of the first landing.
 set points {
-    cell      {}
-    n15_p15   {ni 0.15/0.13 ne 0.15/0.13 pi 0.15/0.13 pe 0.15/0.13}
-    n22_p15   {ni 0.22/0.13 ne 0.22/0.13 pi 0.15/0.13 pe 0.15/0.13}
-    n30_p15   {ni 0.30/0.13 ne 0.30/0.13 pi 0.15/0.13 pe 0.15/0.13}
-    n22_p22   {ni 0.22/0.13 ne 0.22/0.13 pi 0.22/0.13 pe 0.22/0.13}
+    cell         {}
+    landed       {ni 0.22/0.13 ne 0.22/0.13 pi 0.15/0.13 pe 0.15/0.13}
+    ne30_pe22    {ne 0.30/0.13 pe 0.22/0.13 pi 0.15/0.13}
+    ne40_pe30    {pi 0.15/0.13}
+    ne50_pe30    {ne 0.50/0.13}
+    ne40_pe30l20 {pe 0.30/0.20}
 }
 
 # Last WL stage PMOS of the row decoder, um
-set drivers {3.2 1.6}
+set drivers {4.8 3.2 2.0}
 
 # Tri-state groups and their instances
 set groups {
@@ -57,6 +62,9 @@ set groups {
 }
 
 if {$override ne ""} { source $override }
+
+# The verdict and the edge table follow point "cell", or the first point
+set reference [expr {[dict exists $points cell] ? "cell" : [lindex [dict keys $points] 0]}]
 
 # ------------------------------------------------------------------------------
 # Run folders
@@ -80,6 +88,7 @@ proc header {process vdd temp} {
     set text "* sweep header, $process $vdd V $temp C\n"
     append text ".lib [file join $models cornerMOSlv.lib] mos_$process\n"
     append text ".temp $temp\n.param vdd=$vdd\n.param vret=0.8\n"
+    append text ".options $::options\n"
     return $text
 }
 
@@ -268,13 +277,31 @@ proc gain {hard plain} {
     return [format %+.1f [expr {100.0 * ($hard / $plain - 1)}]]
 }
 
+# Tri-state sizes of duiret_cell.spice, from the first instance of each group
+proc drawn_sizes {} {
+    set sizes {}
+    foreach line [split [read_file [file join $::root spice duiret_cell.spice]] \n] {
+        set name [lindex [regexp -inline {^\S+} $line] 0]
+        dict for {group members} $::groups {
+            if {[lsearch -exact $members $name] >= 0 && ![dict exists $sizes $group] &&
+                [regexp {\mw=([0-9.]+)u.*\ml=([0-9.]+)u} $line -> width length]} {
+                dict set sizes $group $width/$length
+            }
+        }
+    }
+    return $sizes
+}
+
+# Every group's size, the point's own over those of duiret_cell.spice
 proc describe {name} {
     lassign [dict get $::variants $name] kind value
     if {$kind eq "plain"} { return "6T, widths x$value" }
-    if {![dict size $value]} { return "duiret_cell as drawn" }
+    set sizes [dict merge [drawn_sizes] $value]
     set text {}
-    dict for {group size} $value { lappend text "$group $size" }
-    return [join $text ", "]
+    foreach group [dict keys $::groups] { lappend text "$group [dict get $sizes $group]" }
+    set text [join $text ", "]
+    if {![dict size $value]} { append text " (duiret_cell.spice)" }
+    return $text
 }
 
 set rows {}
@@ -343,7 +370,7 @@ dict for {corner setting} $corners {
     }
 }
 
-# WL edges of the point "cell"
+# WL edges of the reference point
 set edges "| corner |"
 set rule "|---|"
 foreach driver $drivers {
@@ -354,18 +381,18 @@ append edges "\n$rule\n"
 dict for {corner setting} $corners {
     append edges "| $corner |"
     foreach driver $drivers {
-        set key write.$corner.cell.$driver
+        set key write.$corner.$reference.$driver
         append edges " [figure edge_ps $key 0] | [figure lead_ps $key 0] | [figure delay_ps $key 0] |"
     }
     append edges "\n"
 }
 
-# verdict for the cell as drawn
+# verdict for the reference point
 set wins {}
 set losses {}
 set worst ""
 foreach row $rows {
-    if {[cell $row name] ne "cell"} { continue }
+    if {[cell $row name] ne $reference} { continue }
     foreach supply {1.08 0.8} {
         set value [cell $row g$supply]
         if {$value eq "failed"} { continue }
@@ -374,25 +401,42 @@ foreach row $rows {
         if {$worst eq "" || $value < [lindex $worst 0]} { set worst [list $value [cell $row corner] $supply] }
     }
 }
-set verdict "Against a 6T cell upsized to the same $judged leakage, duiret_cell as drawn has the higher Qcrit at [llength $wins] of [expr {[llength $wins] + [llength $losses]}] corner and supply pairs: [join $wins {, }]."
+set subject [expr {$reference eq "cell" ? "duiret_cell as drawn" : "Point $reference"}]
+set verdict "Against a 6T cell upsized to the same $judged leakage, $subject has the higher Qcrit at [llength $wins] of [expr {[llength $wins] + [llength $losses]}] corner and supply pairs: [join $wins {, }]."
 if {[llength $losses]} {
     append verdict " It does not win at [join $losses {, }]."
 }
 append verdict " The smallest gain is [lindex $worst 0]% at [lindex $worst 1], [lindex $worst 2] V."
 
+# worst write ratio of the reference point for each WL driver
+set writes {}
+foreach driver $drivers {
+    set highest ""
+    foreach row $rows {
+        set value [cell $row write$driver]
+        if {[cell $row name] ne $reference || $value eq "failed"} { continue }
+        if {$highest eq "" || $value > [lindex $highest 0]} { set highest [list $value [cell $row corner]] }
+    }
+    if {$highest ne ""} { lappend writes "[lindex $highest 0] with a $driver um WL PMOS ([lindex $highest 1])" }
+}
+foreach row $rows {
+    if {[cell $row name] eq $reference && [cell $row corner] eq $judged} { set held [cell $row leakage] }
+}
+append verdict " Its hold leakage ratio at $judged is $held, and its highest write ratio over the corners is [join $writes {, }]."
+
 set notes [file join $destination notes.md]
 set text "# Cell sizing sweep\n\n"
-append text "Generated by sweep/sweep.tcl (`make sweep`) from spice/duiret_cell.spice and spice/plain_cell.spice. Do not edit; the discussion is kept in sweep/notes.md and copied in below.\n\n"
+append text "Generated by sweep/sweep.tcl from spice/duiret_cell.spice and spice/plain_cell.spice with `tclsh sweep/sweep.tcl $jobs[expr {$override eq "" ? "" : " [file tail $override]"}]` (`make sweep` runs three jobs). Do not edit. The discussion is kept in sweep/notes.md and copied in below. Every figure is from schematic netlists, none from the extracted layout.\n\n"
 append text "## 1. Result\n\n$verdict\n\n"
 if {[file exists $notes]} { append text "[string trim [read_file $notes]]\n\n" }
 append text "## 2. Method\n\n"
 append text "Qcrit comes from tools/qcrit.py (search, 50 fs rise and 5 ps decay, the least of the four strikes) on schematic cells. "
-append text "The write time runs from the WL 50% point to the cell flip on a row driven by spice/row_decoder.tcl, with 16 hardened cells, the plain cell and 6 fF of wire on each of WL and WLB. "
+append text "The write time runs from the WL 50% point to the cell flip on a row driven by spice/row_decoder.tcl, with 16 hardened cells, the plain cell and the drawn row wire (78.7 fF on WL, 49.9 fF on WLB). "
 append text "Hold leakage is bench/leakage.sp at 0.8 V. "
 append text "The upsized 6T is plain_cell with all six widths scaled. Its Qcrit ratio at the corner is interpolated linearly at the hardened point's $judged leakage ratio, between the scaled cells and the unscaled cell (1, 1), and the gain is the hardened Qcrit ratio over that figure.\n\n"
 append text "## 3. Points\n\nThe swept points are listed with their leakage ratio at $judged, which sets the equal-leakage 6T.\n\n$sizes\n"
 append text "## 4. Ratios by corner\n$tables\n"
-append text "## 5. WL edge\n\nThe edges below were measured on duiret_cell as drawn, in the write deck.\n\n$edges"
+append text "## 5. WL edge\n\nThe edges below were measured on $subject, in the write deck.\n\n$edges"
 write_file [file join $destination results.md] $text
 
 # ------------------------------------------------------------------------------
@@ -412,7 +456,7 @@ foreach supply {1.08 0.8} {
             if {[string match *failed* $point]} { continue }
             if {[cell $row kind] eq "plain"} {
                 append plain $point
-            } elseif {[cell $row name] eq "cell"} {
+            } elseif {[cell $row name] eq $reference} {
                 append drawn $point
             } else {
                 append hard $point
@@ -443,7 +487,7 @@ foreach supply {1.08 0.8} {
 }
 append script "unset multiplot\n"
 write_file [file join $work plot plot.gp] $script
-if {[catch {exec gnuplot [file join $work plot plot.gp]} message]} {
+if {[catch {exec -ignorestderr gnuplot [file join $work plot plot.gp]} message]} {
     puts stderr "sweep: plot failed: $message"
     incr failures
 }

@@ -26,13 +26,14 @@ rd    d_s   d   100
 * Row 0 from the decoder
 * ------------------------------------------------------------------------------
 * The row carries the macro's 17 cells, 16 hardened and the plain one, and
-* 6 fF of wire on each of WL and WLB. Only the last WL stage is swept.
+* the wire of the drawn row (78.7 fF on WL, 49.9 fF on WLB, from the
+* extracted core). Only the last WL stage is swept.
 xdecoder a0 a1 a2 a3 wlen
 + wl    wl1  wl2  wl3  wl4  wl5  wl6  wl7  wl8  wl9  wl10 wl11 wl12 wl13 wl14 wl15
 + wlb   wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15
 + vdd 0 row_decoder wl_wp={wl_wp}
-cw_wl   wl  0 6f
-cw_wlb  wlb 0 6f
+cw_wl   wl  0 78.7f
+cw_wlb  wlb 0 49.9f
 
 * ------------------------------------------------------------------------------
 * Cells on 16-cell bitlines

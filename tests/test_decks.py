@@ -80,7 +80,7 @@ def step(time, low, high, edge=0.02):
 # access.sp: the last output edge after the clock
 # ==============================================================================
 
-CLOCK = {"xfix.clk": step(22.05, 0, VDD, 0.1)}
+CLOCK = {"xfix.clk": step(32.05, 0, VDD, 0.1)}
 
 
 def output_edges(times):
@@ -89,14 +89,14 @@ def output_edges(times):
 
 @pytest.mark.parametrize("slowest", [0, 15])
 def test_access_last_edge(tmp_path, slowest):
-    times = [22.3 + 0.01 * bit for bit in range(16)]
-    times[slowest] = 23.4
+    times = [32.3 + 0.01 * bit for bit in range(16)]
+    times[slowest] = 33.4
     _, figures = run_deck(tmp_path, "access.sp", CLOCK | output_edges(times))
     assert figures["clk_to_q_ns"] == pytest.approx(1.35, abs=0.005)
 
 
 def test_access_output_missing(tmp_path):
-    waves = CLOCK | output_edges([22.5] * 16)
+    waves = CLOCK | output_edges([32.5] * 16)
     waves["q9"] = "dc 0"
     output, figures = run_deck(tmp_path, "access.sp", waves)
     assert "clk_to_q_ns" not in figures
@@ -104,8 +104,8 @@ def test_access_output_missing(tmp_path):
 
 
 def test_access_cell_moved(tmp_path):
-    waves = CLOCK | output_edges([22.5] * 16)
-    node = "xfix.xcore.q_r3_c4"
+    waves = CLOCK | output_edges([32.5] * 16)
+    node = "xfix.xcore.q_r3_c15"
     start = initial_levels((ROOT / "bench" / "access.sp").read_text())[node]
     waves[node] = step(5.0, start, VDD - start)
     output, figures = run_deck(tmp_path, "access.sp", waves)
@@ -119,9 +119,9 @@ def test_access_cell_moved(tmp_path):
 
 # The probe draws 10 uA per volt of gate, so its 1.154 uA threshold lies at
 # 0.1154 V, which SAE ramping 0 to 1.2 V over 12.5 to 12.7 ns reaches at
-# 12.519 ns.
+# 12.519 ns. The gate ramp starts at 1 ns, where the deck's measure starts.
 PROBE = ["gprobe node_tail 0 tail_gate 0 1e-5"]
-RAMPS = {"tail_gate": pwl([(0, 0), (10, VDD)]),
+RAMPS = {"tail_gate": pwl([(0, 0), (1, 0), (11, VDD)]),
          "xfix.sae": pwl([(0, 0), (12.5, 0), (12.7, VDD)])}
 
 

@@ -119,8 +119,8 @@ CASE_FILES = sorted(CASES.glob("*.txt"))
 
 def test_cases_present():
     names = {path.stem for path in CASE_FILES}
-    assert {"clean", "lub_far_tie", "m1_e_wide", "mn_e_wide", "m1_f_wide",
-            "mn_f_wide", "tm2_wide"} <= names
+    assert {"clean", "lub_far_tie", "m1_e_wide", "m1_e_step", "mn_e_wide",
+            "m1_f_wide", "mn_f_wide", "tm2_wide"} <= names
 
 
 @pytest.mark.parametrize("path", CASE_FILES, ids=lambda path: path.stem)
@@ -235,6 +235,40 @@ def test_counts_only_passes_violations(tmp_path):
 def test_counts_only_still_refuses(tmp_path):
     assert refused(*run_tool(tmp_path / "absent.gds", "TOP",
                              "--counts-only"))
+
+
+# ==============================================================================
+# Several cells in one call
+# ==============================================================================
+
+@pytest.fixture
+def two_cells(tmp_path):
+    far_tie = tmp_path / "far_tie.gds"
+    write_case(read_case(CASES / "lub_far_tie.txt"), far_tie)
+    wide = tmp_path / "mn_e_wide.gds"
+    write_case(read_case(CASES / "mn_e_wide.txt"), wide)
+    return far_tie, wide
+
+
+def test_cells_summed(two_cells, clean_gds):
+    far_tie, wide = two_cells
+    process, figures = run_tool(far_tie, "TOP", str(wide), "TOP",
+                                str(clean_gds), "TOP")
+    assert process.returncode == 1, process.stderr
+    assert figures["lub_violations"] == 1
+    assert figures["m2_e_violations"] == 1
+    assert figures["wide_metal_violations"] == 4
+    assert "TOP LU.b: (0.000, 0.000) to (2.000, 2.000) um" in process.stderr
+
+
+def test_one_bad_cell_refuses_all(two_cells, tmp_path):
+    far_tie, wide = two_cells
+    assert refused(*run_tool(far_tie, "TOP", str(tmp_path / "absent.gds"),
+                             "TOP", str(wide), "TOP", "--counts-only"))
+
+
+def test_unpaired_cell(clean_gds):
+    assert refused(*run_tool(clean_gds, "TOP", str(clean_gds)))
 
 
 # ==============================================================================

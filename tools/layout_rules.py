@@ -147,17 +147,26 @@ def latchup(layout, cell):
 def wide_spacing(layout, metal, width, run, space):
     # The wide part is the layer opened by half the width limit, as in the
     # kit's deck, and a line exactly at the limit drops out. Each edge of the
-    # layer is measured against the wide part, with the run as a projection
-    # limit. Shielding is off because the wide part's own edges lie on the
-    # layer's edges and would hide a wide neighbour.
+    # layer is measured against the wide part with projection metrics, so a
+    # pair reports only the stretch where the two edges run side by side.
+    # Shielding is off because the wide part's own edges lie on the layer's
+    # edges and would hide a wide neighbour.
     half = round(width / 2 / layout.dbu)
     wide = metal.sized(-half).sized(half)
     pairs = metal.separation_check(
-        wide, round(space / layout.dbu), False, db.Region.Euclidian, None,
-        round(run / layout.dbu) + 1, None, False,
+        wide, round(space / layout.dbu), False, db.Region.Projection, None,
+        None, None, False,
         db.Region.NoOppositeFilter, db.Region.NoRectFilter, False,
         db.Region.IgnoreProperties, db.Region.NeverIncludeZeroDistance)
-    return pairs.polygons().merged()
+
+    # The run is taken over collinear pieces joined end to end, on either
+    # side of the pair. The kit's deck limits the projection of each pair
+    # alone and so misses a close neighbour beside a line whose edge has a
+    # small step in it.
+    least = round(run / layout.dbu) + 1
+    runs = (pairs.first_edges().merged().with_length(least, None, False)
+            + pairs.second_edges().merged().with_length(least, None, False))
+    return pairs.polygons().merged().interacting(runs)
 
 
 # ==============================================================================
@@ -175,7 +184,7 @@ def locate(layout, rule, markers, shown):
         print(f"{rule}: {len(boxes) - shown} more", file=sys.stderr)
 
 
-def check(path, top, shown, netlist):
+def check(path, top, netlist):
     layout, cell = load(path, top)
     if netlist is not None:
         confirm_netlist(netlist, top)
@@ -194,14 +203,28 @@ def check(path, top, shown, netlist):
     for rule, layer, width, run, space in WIDE_RULES:
         markers = wide_spacing(layout, metals[layer], width, run, space)
         results.append((rule, figure_name(rule), markers))
+    return layout, results
 
-    figures = [(name, markers.count()) for _, name, markers in results]
-    wide_total = sum(count for _, count in figures[1:])
-    for name, count in figures + [("wide_metal_violations", wide_total)]:
+
+def check_all(pairs, shown, netlist):
+    # Every cell is read and measured before anything is printed, so a cell
+    # that cannot be checked leaves no partial figures behind.
+    checked = [(top, *check(path, top, netlist)) for path, top in pairs]
+
+    totals = {}
+    for _, _, results in checked:
+        for _, name, markers in results:
+            totals[name] = totals.get(name, 0) + markers.count()
+    violations = sum(totals.values())
+    totals["wide_metal_violations"] = violations - totals["lub_violations"]
+    for name, count in totals.items():
         print(f"{name} = {count}")
-    for rule, _, markers in results:
-        locate(layout, rule, markers, shown)
-    return sum(count for _, count in figures)
+
+    for top, layout, results in checked:
+        for rule, _, markers in results:
+            label = f"{top} {rule}" if len(pairs) > 1 else rule
+            locate(layout, label, markers, shown)
+    return violations
 
 
 # ==============================================================================
@@ -211,25 +234,32 @@ def check(path, top, shown, netlist):
 def arguments(argv):
     parser = argparse.ArgumentParser(
         description="Check LU.b and the wide-metal spacing rules of IHP "
-                    "SG13G2 on one cell of a GDS, flattened. Figures go to "
-                    "standard output and violation places to standard error.")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("top", help="cell to check")
+                    "SG13G2 on cells of GDS files, each flattened. Figures "
+                    "are summed over the cells and go to standard output, "
+                    "violation places to standard error.")
+    parser.add_argument("cells", nargs="+", metavar="GDS TOP",
+                        help="GDS file and the cell in it to check, "
+                             "repeated for more cells")
     parser.add_argument("--show", type=int, default=SHOWN,
                         help="violations located per rule")
     parser.add_argument("--netlist", type=Path,
-                        help="SPICE netlist that must define the cell")
+                        help="SPICE netlist that must define every "
+                             "checked cell")
     parser.add_argument("--counts-only", action="store_true",
                         help="exit 0 on violations too, for a caller that "
                              "judges the printed counts")
-    return parser.parse_args(argv)
+    options = parser.parse_args(argv)
+    if len(options.cells) % 2:
+        parser.error("cells are given as pairs of GDS file and cell name")
+    options.cells = [(Path(path), top) for path, top in
+                     zip(options.cells[::2], options.cells[1::2])]
+    return options
 
 
 def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     try:
-        violations = check(options.gds, options.top, options.show,
-                           options.netlist)
+        violations = check_all(options.cells, options.show, options.netlist)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return EXIT_ERROR
