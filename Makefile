@@ -80,13 +80,14 @@ validate: netlists
 CROSSINGS      := ss_cold,temp=125,ss_hot ff_hot,temp=-40,ff_cold ff_hot,vdd=1.08,ff_low
 CROSS_BENCHES  := qcrit leakage write access bitline address
 
+# Every point runs even when an earlier one misses a row.
 crossings: netlists layout
-	@for point in $(CROSSINGS); do \
+	@status=0; for point in $(CROSSINGS); do \
 	    set -- $$(echo $$point | tr , ' '); \
 	    $(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner $$1 --at $$2 --samples 0 \
-	        -j 2 --out build/crossings/$$3 || exit 1; \
+	        -j 2 --out build/crossings/$$3 || status=1; \
 	    echo "--- $$3: $$1 at $$2"; cat build/crossings/$$3/spec/table.md; \
-	done
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -143,7 +143,7 @@ The configuration sets gear, reltol 1e-4, chgtol 1e-15 and KLU for every
 run, and the two count decks (pattern, address) relax reltol alone, to 1e-3.
 The pattern checks every cell at the end of every cycle, so a false flip
 fails the pattern_cells row wherever it happens. The validation runs are in
-section 19.
+entry 20.
 
 15. Write enable held for the whole high phase
 ==============================================
@@ -192,3 +192,69 @@ and 228 mV. The wordline driver was kept, because a faster edge raises the
 write time ratio. The schematic array now carries the extracted wire loads
 (bitline 14.1 fF, WL 78.7 fF, WLB 49.9 fF, q 1.6 fF and qb 1.7 fF), so the
 pattern, address and supply runs see the drawn lines.
+
+19. Pattern over the CPU limit of one run
+=========================================
+
+On the configuration's solver settings the pattern at ss_cold, with its
+retention dip and a 10 ns cycle, took 52 CPU-minutes (3118 s, 512 of 512 and
+no cell wrong, before the changes of entry 18), above the 50 CPU-minute limit
+of one run. The idle half of each cycle costs time steps as well. The first
+16 cycles at tt took 872 CPU-seconds with a 10 ns cycle and 684 s with a
+5 ns cycle. The high phase held a write pulse of 2.9 ns at ss_cold, with WL
+falling 3.6 ns after the clock, so the write delay was cut from four
+long-channel stages to two. WEN then falls 0.4 ns after the hardened cell
+has flipped, and WL 2.4 ns after the clock (ss_cold, critical path). The
+latest event of a read is valid data at 1.92 ns. The pattern and address
+decks now run a 6 ns cycle, whose 3 ns high phase is 1.24 times the
+longest of these.
+
+20. Validation of the solver settings
+=====================================
+
+The configuration's settings (gear, reltol 1e-4, chgtol 1e-15, KLU) were
+run against gear with reltol 1e-5 and chgtol 1e-17 on the timing benches at
+commit 86ecde6, on the extracted critical path, with
+``VALIDATE_RUNS='...' tclsh bench/validate.tcl 3`` (``make validate`` runs
+the whole set). The table gives both figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Configuration
+     - reltol 1e-5, chgtol 1e-17
+     - Difference
+   * - write ratio, tt
+     - 1.21993
+     - 1.21464
+     - 0.44%
+   * - write ratio, ss_cold
+     - 1.20534
+     - 1.20628
+     - 0.08%
+   * - clock to data, tt
+     - 1.27508 ns
+     - 1.27154 ns
+     - 0.28%
+   * - clock to data, ss_cold
+     - 1.92445 ns
+     - 1.91979 ns
+     - 0.24%
+   * - bitline split, tt
+     - 499.361 mV
+     - 495.251 mV
+     - 0.83%
+   * - bitline split, ss_cold
+     - 303.534 mV
+     - 301.391 mV
+     - 0.71%
+
+Every figure lies within 1%. The count decks keep reltol 1e-3 with the
+configuration's chgtol. Their check of every cell at the end of every
+cycle found no cell wrong on the first 16 cycles at sf_cold
+(``pattern16``, same run) and on the whole pattern with its retention dip
+at all five corners (``signoff sim signoff/duiret.toml pattern --corner
+C``, one run for each corner, 512 of 512 bits read at each). The landed
+settings, with ngspice's default chgtol, were not rerun on the present
+circuit.

@@ -112,34 +112,35 @@ proc node_lines {rows columns q_ff qb_ff} {
     return $out
 }
 
+# One generated block: banner, any lines ahead of the subcircuit, its ports
+# and body
+proc write_block {name about head ports body} {
+    set file [open $name.spice w]
+    puts -nonewline $file [banner $name.spice $about]
+    puts -nonewline $file $head
+    puts $file ".subckt $name"
+    puts $file [wrap $ports]
+    puts -nonewline $file $body
+    puts $file ".ends $name"
+    close $file
+}
+
 # ------------------------------------------------------------------------------
 # duiret_array
 # ------------------------------------------------------------------------------
 set ports [port_list $rows $columns]
-set file [open duiret_array.spice w]
-puts -nonewline $file [banner duiret_array.spice "16 x 16 hardened cells"]
-puts $file ".subckt duiret_array"
-puts $file [wrap [concat $ports vdd vss]]
-puts -nonewline $file [cell_lines $rows $columns]
-puts $file "\n* wire loads, estimated"
-puts -nonewline $file [wire_lines $rows $columns $bitline_wire_ff $wl_wire_ff $wlb_wire_ff]
-puts -nonewline $file [node_lines $rows $columns $q_wire_ff $qb_wire_ff]
-puts $file ".ends duiret_array"
-close $file
+write_block duiret_array "16 x 16 hardened cells" "" [concat $ports vdd vss] \
+    "[cell_lines $rows $columns]\n* wire loads from the extracted core\n[wire_lines $rows $columns \
+        $bitline_wire_ff $wl_wire_ff $wlb_wire_ff][node_lines $rows $columns $q_wire_ff $qb_wire_ff]"
 
 # ------------------------------------------------------------------------------
 # duiret_core
 # ------------------------------------------------------------------------------
 set last [expr {$rows - 1}]
 set strike [list "q_r${last}_c15 qb_r${last}_c15" "qh qbh"]
-set file [open duiret_core.spice w]
-puts -nonewline $file [banner duiret_core.spice "array, plain column and strike nodes"]
-puts $file ".subckt duiret_core"
-puts $file [wrap [concat $ports blp blbp qh qbh qp qbp vdd vss]]
-puts -nonewline $file [string map $strike [cell_lines $rows $columns]]
-puts -nonewline $file [plain_column $rows]
-puts $file ".ends duiret_core"
-close $file
+set strike_ports [concat $ports blp blbp qh qbh qp qbp vdd vss]
+write_block duiret_core "array, plain column and strike nodes" "" $strike_ports \
+    "[string map $strike [cell_lines $rows $columns]][plain_column $rows]"
 
 # ------------------------------------------------------------------------------
 # load_cell
@@ -164,13 +165,5 @@ close $file
 # ------------------------------------------------------------------------------
 # The critical-path variant of duiret_core, with the same ports. It includes
 # load_cell.spice because no listed block carries that subcircuit.
-set file [open duiret_path.spice w]
-puts -nonewline $file [banner duiret_path.spice "critical row and column of the core"]
-puts $file ".include load_cell.spice"
-puts $file ""
-puts $file ".subckt duiret_path"
-puts $file [wrap [concat $ports blp blbp qh qbh qp qbp vdd vss]]
-puts -nonewline $file [string map $strike [path_lines $rows $columns]]
-puts -nonewline $file [plain_column $rows]
-puts $file ".ends duiret_path"
-close $file
+write_block duiret_path "critical row and column of the core" ".include load_cell.spice\n\n" \
+    $strike_ports "[string map $strike [path_lines $rows $columns]][plain_column $rows]"

@@ -1,0 +1,82 @@
+=================
+Duiret crossings
+=================
+
+1. Points and method
+====================
+
+The locked corners pair slow devices with cold and fast devices with hot.
+Three crossings of the specification's ranges were run once, outside CI, on
+the tree of commit 86ecde6 with the cell and critical path extracted:
+
+* ss_hot: ss devices at 1.08 V and 125 C (ss_cold moved by temp=125)
+* ff_cold: ff devices at 1.32 V and -40 C (ff_hot moved by temp=-40)
+* ff_low: ff devices at 1.08 V and 125 C (ff_hot moved by vdd=1.08)
+
+Each point ran the shortest bench of every block without mismatch, with
+``signoff sim signoff/duiret.toml qcrit leakage write access bitline address
+--corner C --at SETTING --samples 0``, which ``make crossings`` repeats for
+the three points. At ff_low the vdd setting also replaces the 0.8 V of the
+retention row and the 0.9 V of the address stretch row, so those two
+figures there are taken at 1.08 V.
+
+2. Results
+==========
+
+The table gives each figure at the three points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_cold
+     - ff_low
+   * - Qcrit ratio, hold at 1.08 V
+     - at least 1.6
+     - 1.848
+     - 1.854
+     - 1.873
+   * - Qcrit ratio, retention at 0.8 V
+     - at least 1.3
+     - 1.786
+     - 1.805
+     - 1.873 (at 1.08 V)
+   * - Write time ratio
+     - at most 1.3
+     - 1.222
+     - 1.232
+     - 1.244
+   * - Clock to valid data
+     - at most 5 ns
+     - 2.031 ns
+     - 0.848 ns
+     - 1.339 ns
+   * - Bitline split at the tail threshold
+     - at least 100 mV
+     - 421.1 mV
+     - 586.6 mV
+     - 511.0 mV
+   * - Hold leakage ratio at 0.8 V
+     - at most 1.8 (judged at ff_hot)
+     - 2.045
+     - 1.419
+     - 1.534
+   * - Address bench, bits correct of 80
+     - 80
+     - 80
+     - 80
+     - 80
+
+3. Findings
+===========
+
+Every figure meets its limit at the three points except the hold leakage
+ratio at ss_hot, 2.045 against 1.8. The specification judges that ratio at
+the fast corner and 125 C, where the absolute leakage is highest. At ss_hot
+the hardened cell leaks 176 pA at 0.8 V, against 8174 pA at ff_hot, and the
+plain cell 86 pA. From ff_hot to ss_hot the hardened cell's current falls
+46 times and the plain cell's 62 times, so the ratio rises while both
+currents fall. The cell was not changed for this point, and
+the case is listed in ``signoff/pending`` under crossing_leakage_ss_hot.

@@ -29,45 +29,11 @@ A cycle starts at the rising edge of CLK, where the input latches close.
 For a read, WLB of the addressed row falls, then WL rises, and the sense
 amplifiers fire when the bitlines have split. The output latches are
 transparent while OLE is high and hold the last read. For a write, the write
-drivers pull one bitline of each column low during a pulse timed from CLK.
+drivers pull one bitline of each column low during a pulse timed from CLK,
+which ends about 0.4 ns after the hardened cell has flipped at ss_cold.
 While CLK is low the bitlines are precharged.
 
-## 2. Results
-
-The table gives each row of the specification with its figure at the typical
-corner (tt, 1.2 V, 25 C) and at the worst of the five corners. Every figure
-comes from the schematic, because no layout is drawn yet, and was made by
-`signoff run signoff/duiret.toml` (bench named in the last column). Rows that
-the specification judges on the extracted layout are therefore still open.
-
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| Qcrit ratio, hold at 1.08 V | at least 1.6 | 1.727 | 1.698 (ss_cold) | qcrit |
-| Qcrit ratio, retention at 0.8 V | at least 1.3 | 1.659 | 1.598 (ss_cold) | qcrit |
-| Strike at 1.26 times the plain Qcrit, plain flips of 4 | at least 1 | 4 | 4 at every corner | strike |
-| Same strike, hardened flips of 4 | at most 0 | 0 | 0 at every corner | strike |
-| Supply below which Qcrit rises with temperature | reported | 1.056 V | tt only | inversion |
-| Write time ratio, WL rise to flip | at most 1.3 | 1.208 | 1.263 (fs_hot) | write |
-| Clock to valid data | at most 5 ns | 0.995 ns | 1.621 ns (ss_cold) | access |
-| Bitline split at SAE, least of 10 seeds | at least 100 mV | 339.9 mV | 224.2 mV (sf_cold) | bitline |
-| Hold leakage ratio at 0.8 V | at most 1.8 | | 1.578 (ff_hot) | leakage |
-| Hold leakage ratio at 1.32 V | reported | | 1.562 (ff_hot) | leakage |
-| Supply current, 50 MHz write and read | at most 170 uA | 94.9 uA | tt only | supply |
-| Pattern, bits correct of 512 | 512 | 512 | 488 (sf_cold, write disturb), ss_cold stopped | pattern |
-| Pattern at 0.9 V (stretch) | 512 | stopped | tt only | pattern |
-
-The write times at tt are 92.2 ps for the hardened cell and 76.3 ps for the
-plain cell, and 111.8 ps against 88.5 ps at fs_hot. The cell sizes were
-chosen from the sizing sweep in `sweep/results.md` (schematic cells, made by
-`make sweep`), whose equal-width points are plotted below.
-
-![Cell sizing sweep](sweep/sweep.png)
-
-Rows not met at every corner, and every part not built yet (the model, the
-self-test logic and its flow, the drawn core and the planted faults), are
-listed with their figures or reasons in `signoff/pending`, which CI prints.
-
-## 3. Ports
+## 2. Ports
 
 The macro top is `duiret` in `spice/duiret.spice`, which includes the
 periphery and the array.
@@ -82,59 +48,191 @@ periphery and the array.
 | q0 to q15 | output | read data, held until the next read |
 | vdd, vss | supply | 1.08 to 1.32 V for access, 0.8 V for retention |
 
-Inputs must be stable across the rising edge of CLK. For retention, CLK and
-CE are held low and the supply is ramped between 1.2 V and 0.8 V only while
-CLK is low. Macro-level setup and hold times are not characterised yet.
+The timing below holds at every corner of the specification. The setup and
+hold times are those of the `address` bench, whose inputs are valid only
+from 0.5 ns before to 0.3 ns after each rising clock edge at the bench
+sources, each source driving a kit buffer through 1 kOhm.
 
-## 4. Verification
+| Parameter | Value |
+|---|---|
+| Clock period | at least 6 ns, half high and half low |
+| Setup of a0 to a3, d0 to d15, we and ce | 0.5 ns |
+| Hold of the same inputs | 0.3 ns |
+| Clock to valid q | at most 5 ns (figures in section 3) |
+
+Retention is entered and left with CLK and CE held low. The supply may then
+move between its access level and 0.8 V at no more than 4 mV/ns. The
+pattern bench lowers it at that rate, holds 0.8 V for 100 ns and raises it
+again before its final reads.
+
+## 3. Results
+
+Every figure below was made on the tree of commit 86ecde6 by
+`signoff sim signoff/duiret.toml BENCH --corner C`, one bench at one corner
+in each run. The netlist column says what was simulated. The cells and the
+critical path are extracted from the drawn layout (Magic, typical
+capacitances). The periphery and the macro array are schematics, and the
+array carries the extracted wire loads of the core. The table gives the
+typical corner (tt, 1.2 V, 25 C) and the worst of the corners that the
+row is judged at.
+
+| Row | Limit | tt | Worst corner | Netlist | Bench |
+|---|---|---|---|---|---|
+| Qcrit ratio, hold at 1.08 V | at least 1.6 | 1.841 | 1.817 (ss_cold) | extracted cells | qcrit |
+| Qcrit ratio, retention at 0.8 V | at least 1.3 | 1.792 | 1.745 (ss_cold) | extracted cells | qcrit |
+| Strike at 1.26 times the plain Qcrit, plain flips of 4 | at least 1 | 4 | 4 at every corner | extracted cells and core | strike |
+| Same strike, hardened flips of 4 | at most 0 | 0 | 0 at every corner | extracted cells and core | strike |
+| Supply below which Qcrit rises with temperature | reported | none from 0.5 to 1.32 V | tt only | extracted cell | inversion |
+| Write time ratio, WL rise to flip | at most 1.3 | 1.220 | 1.263 (ff_hot) | extracted critical path, schematic periphery | write |
+| Clock to valid data | at most 5 ns | 1.275 ns | 1.924 ns (ss_cold) | extracted critical path, schematic periphery | access |
+| Bitline split at the tail threshold, no mismatch | at least 100 mV | 499.4 mV | 303.5 mV (ss_cold) | extracted critical path, schematic periphery | bitline |
+| Hold leakage ratio at 0.8 V | at most 1.8 | 1.461 | 1.534 (ff_hot, judged there) | extracted cells, schematic precharge | leakage |
+| Hold leakage ratio at 1.32 V | reported | | 1.483 (ff_hot) | extracted cells, schematic precharge | leakage |
+| Supply current, 50 MHz write and read | at most 170 uA | 106.4 uA | tt only | schematic macro | supply |
+| Pattern, bits correct of 512 | 512 | 512 | 512 at every corner | schematic macro | pattern |
+| Pattern, cells off their bit at any cycle end | 0 | 0 | 0 at every corner | schematic macro | pattern |
+| Five words at setup and hold, bits correct of 80 | 80 | 80 | 80 at every corner | schematic macro | address |
+| Same at 0.9 V (stretch) | 80 | 80 | tt only | schematic macro | address |
+
+The write times at tt are 191.6 ps for the hardened cell and 159.0 ps for
+the plain cell, with a WL edge of 236 ps (10 to 90%), and 136.8 ps against
+109.3 ps at ff_hot. The inversion bench found the Qcrit of the drawn cell
+higher at 125 C than at -40 C at every supply from 0.5 to 1.32 V, by
+0.137 fC at 0.5 V and 0.039 fC at 1.32 V (0.032 fC at 1.8 V in one wider
+search), so Qcrit rises with temperature
+over the whole range and the bench gives no crossing. That stretch row is
+listed in `signoff/pending`. The bitline row above is of single runs without
+mismatch. With the 10 mismatch seeds of the row at ss_cold, the corner of
+the least split, the least was 200.8 mV (seed 7). At 0.9 V the address bench also read 80 of 80 at
+sf_cold, fs_hot and ff_hot, and 40 of 80 at ss_cold, where the stretch row
+is not judged.
+
+Rows not met at every corner and every part not built yet (the model and the
+self-test logic with its flow) are listed with their figures or reasons in
+`signoff/pending`, which CI prints.
+
+## 4. Hardened cell against an upsized 6T cell
+
+A customer who needs more Qcrit today upsizes a 6T cell. The sizing sweep
+(`make sweep`, schematic cells on a row with the drawn WL and WLB wire,
+written to `sweep/results.md`) compares duiret_cell with plain_cell scaled
+by 1.5, 1.7, 1.8 and 2. The hardened cell's hold leakage at ff_hot and
+0.8 V is 1.534 times the plain cell's, so the 6T of equal leakage lies
+between the 1.5 and 1.7 scales and its Qcrit is interpolated there. The
+table gives both Qcrit ratios against the unscaled plain cell, with the
+write ratios at the row decoder's 3.2 um WL driver.
+
+| Corner | duiret_cell, 1.08 / 0.8 V | Equal-leakage 6T, 1.08 / 0.8 V | Gain, 1.08 / 0.8 V | Write ratio, duiret_cell | Write ratio, 6T x1.5 to x1.7 |
+|---|---|---|---|---|---|
+| fs_hot  | 2.143 / 2.031 | 1.635 / 1.635 | +31.1% / +24.2% | 1.209 | 1.061 to 1.076 |
+| sf_cold | 2.086 / 1.950 | 1.635 / 1.634 | +27.6% / +19.3% | 1.176 | 0.994 to 0.999 |
+| ff_hot  | 2.165 / 2.072 | 1.639 / 1.635 | +32.1% / +26.7% | 1.247 | 1.072 to 1.089 |
+| ss_cold | 2.058 / 1.905 | 1.630 / 1.630 | +26.3% / +16.9% | 1.164 | 0.999 to 1.004 |
+
+The hardened cell is worth its area where Qcrit at a given leakage counts.
+It holds 17 to 32% more charge than the upsized 6T of equal leakage at
+every swept corner and both supplies. Its gain is smallest at ss_cold and
+0.8 V, because the tri-states' restoring current falls faster with the
+supply than the core's. It does not win on write time. It writes 10 to 17%
+slower than the upsized 6T, whose own write ratio stays near 1.0 to 1.09,
+and it misses the sweep's schematic target of 1.2 at ff_hot and fs_hot.
+It also carries 14 transistors against 6. The plain cell is drawn in the
+hardened cell's frame for matching, so no compact 6T layout exists here to
+compare area with. The cells of the first landing gained at most 9% and
+lost at ss_cold and 0.8 V, so the enables were widened and the PMOS input
+lengthened, as `sweep/results.md` explains.
+
+## 5. Layout
+
+The hardened cell, the plain cell and the core are drawn by
+`layout/duiret_layout.py` from the kit's SG13_dev PCells, with q and qb
+mirrored and WL and WLB running across each row as straps. The plain cell
+sits in a 17th column on row 15, beside cell (15, 15). A fourth block,
+`duiret_path`, is the core with rows 0 to 14 of columns 0 to 14 reduced to
+their two pass devices, and carries the timing benches. `make layout`
+writes the GDS files to `build/gds`, and `make picture` redraws the picture
+below. The hardened cell measures 9.00 by 3.62 um.
+
+![Drawn core](doc/duiret_core.png)
+
+`signoff/layout.toml` checks DRC and LVS on the four blocks, a read current
+of cell (15, 15) on each block alone, and the kit's LU.b and wide-metal
+spacing rules with `tools/layout_rules.py`.
+A run of it at commit 86ecde6 (`signoff run signoff/layout.toml`) ended
+SIGNOFF PASS in 175 CPU-seconds.
+
+The critical path was checked once against the whole extracted core at tt,
+on the same commit, by typing out the timing decks with
+`tclsh decks.tcl duiret_core` in a copy of `bench/` and running them
+through `signoff sim`. The table compares the two.
+
+| Figure at tt | Whole core | Critical path | Difference |
+|---|---|---|---|
+| Write time ratio | 1.21997 | 1.21993 | 0.003% |
+| Clock to data | 1.27512 ns | 1.27508 ns | 0.003% |
+| Bitline split at the tail threshold | 497.7 mV | 499.4 mV | 0.33% |
+
+The three decks took 831 CPU-seconds together on the whole core, and about
+150, 150 and 55 seconds of ngspice time each on the path.
+
+## 6. Verification
 
 `signoff` is a tool the project needs: it runs the benches at the corners of
 the specification and holds each figure to its limit. Only a run whose last
-line is SIGNOFF PASS is signed off. Two commands do all the set-up:
+line is SIGNOFF PASS is signed off. The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | regenerates the generated netlists and decks, runs every bench at the typical corner and prints the table |
-| `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make sweep` | the cell sizing sweep (outside CI, about 6 CPU-minutes); writes `sweep/results.md` and `sweep/sweep.png` |
+| `make netlists` | types out the generated netlists and decks |
+| `make layout` | draws the four blocks into `build/gds` |
+| `make test` | what CI runs: the above, pytest, then `signoff run` on both configurations side by side, then prints `signoff/pending` |
+| `make sweep` | the cell sizing sweep (outside CI); writes `sweep/results.md` and `sweep/sweep.png` |
+| `make validate` | the solver settings against tighter tolerances (outside CI) |
+| `make crossings` | each block's shortest benches at the crossings of the specification's ranges (outside CI) |
 
-The tools are ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Tcl,
+The tools are ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout
+with its Python module, Magic and Netgen for extraction and LVS, Tcl,
 Python 3 with pytest, and for `make sweep` gnuplot (Debian's gnuplot-nox).
 `.ci/run` installs what it uses and stops with a message when a tool of the
 machine is missing.
 
-The CPU time of each bench in the whole run follows, one ngspice thread a
-run, measured on an 8-core machine where the whole run took 32 minutes.
-A cycle of the macro netlist (about 4,300 transistors) costs about 23
-CPU-seconds.
+The CPU time of each bench in a whole sign-off follows, one ngspice thread a
+run. Each figure was measured in the runs of section 3 on an 8-core machine,
+several runs sharing it, so a run alone may be a little faster.
 
-| Bench | Runs | CPU time a run | Total |
+| Bench | Runs in a sign-off | CPU time a run | Total |
 |---|---|---|---|
-| qcrit | 10 | 6 to 12 s | 1.5 min |
-| strike | 5 | 110 to 135 s | about 10 min |
-| inversion | 1 | 128 s | 2.1 min |
-| write | 5 | 50 to 57 s | 4.5 min |
-| access | 5 | 48 to 49 s | 4.0 min |
-| bitline | 50 | 24 to 55 s | 22.7 min |
-| leakage | 1 | 1 s | 0.0 min |
-| supply | 1 | 156 s | 2.6 min |
-| pattern | 6 | 25.5 min (tt) | about 125 min with every corner complete |
-| pytest | 1 | about 20 s | 0.3 min |
+| qcrit, strike and leakage | 5 corners | 158 to 169 s for the three | 14 min |
+| inversion | 1 | about 90 s | 1.5 min |
+| supply | 1 | about 10 min | 10 min |
+| write | 5 | 119 to 150 s | 11 min |
+| access | 5 | 143 to 186 s | 14 min |
+| bitline | 50 | 52 to 74 s (621 s for the 10 seeds at ss_cold) | about 52 min |
+| pattern | 5 | 35.6 to 40.3 min (ss_cold) | 192 min |
+| address | 6, five corners and 0.9 V at tt | 404 to 440 s | 43 min |
+| fault decoder_alias | 1 address run at tt | about 430 s | 7 min |
+| fault enable_swap | 5 write runs | 138 to 158 s | 12.5 min |
+| signoff/layout.toml, whole | 1 | 175 s | 3 min |
+| pytest | 1 | about 40 s | 0.7 min |
 
-The whole of CI (`bash .ci/run` in a clean clone) took 151 CPU-minutes and
-31 minutes on 8 cores, inside the budget of 200 CPU-minutes. Two pattern
-runs stop early, so with every corner complete the total would be about 175.
-The pattern runs are the long ones, so a 2-core machine takes about 90
-minutes.
+The sum is about 360 CPU-minutes, so the whole of CI needs at least 45
+minutes on 8 cores, and the longest single run is the pattern at ss_cold.
+Its cycle was shortened from 10 to 6 ns to bring that run under 50
+CPU-minutes, as the design faults record explains. The figures of the
+whole clean-clone CI run are given with the issue that closed this
+revision, not here, because they come after this file.
 
-## 5. Files
+## 7. Files
+
+The folders hold the following.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; array.tcl, periphery.tcl and row_decoder.tcl type out the regular netlists beside them |
+| layout/ | the KLayout script of the drawn blocks and its picture |
 | bench/ | ngspice decks of the benches; decks.tcl types out the macro and core decks |
-| tools/ | qcrit.py, the Qcrit bisection driver |
-| tests/ | pytest cases of the Qcrit driver, with their inputs in tests/cases/ |
+| tools/ | qcrit.py, the Qcrit bisection driver, and layout_rules.py, the LU.b and wide-metal checks |
+| tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | sweep/ | the cell sizing sweep and its results |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures met |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures met, and the crossing runs |
