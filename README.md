@@ -99,13 +99,13 @@ the plain cell, with a WL edge of 236 ps (10 to 90%), and 136.8 ps against
 109.3 ps at ff_hot. The inversion bench found the Qcrit of the drawn cell
 higher at 125 C than at -40 C at every supply from 0.5 to 1.32 V, by
 0.137 fC at 0.5 V and 0.039 fC at 1.32 V (0.032 fC at 1.8 V in one wider
-search), so Qcrit rises with temperature
-over the whole range and the bench gives no crossing. That stretch row is
-listed in `signoff/pending`. The bitline row above is of single runs without
-mismatch. With the 10 mismatch seeds of the row at ss_cold, the corner of
-the least split, the least was 200.8 mV (seed 7). At 0.9 V the address bench also read 80 of 80 at
-sf_cold, fs_hot and ff_hot, and 40 of 80 at ss_cold, where the stretch row
-is not judged.
+search), so Qcrit rises with temperature over the whole range and the
+bench gives no crossing. That stretch row is listed in `signoff/pending`.
+The bitline row above is of single runs without mismatch. With the 10
+mismatch seeds of the row at ss_cold, the corner of the least split, the
+least was 200.8 mV (seed 7). At 0.9 V the address bench also read 80 of 80
+at sf_cold, fs_hot and ff_hot, and 40 of 80 at ss_cold, where the stretch
+row is not judged.
 
 Rows not met at every corner and every part not built yet (the model and the
 self-test logic with its flow) are listed with their figures or reasons in
@@ -141,6 +141,11 @@ hardened cell's frame for matching, so no compact 6T layout exists here to
 compare area with. The cells of the first landing gained at most 9% and
 lost at ss_cold and 0.8 V, so the enables were widened and the PMOS input
 lengthened, as `sweep/results.md` explains.
+
+These are schematic figures. On the drawn cells the Qcrit ratio against the
+drawn plain cell is 1.745 to 1.873 (section 3), below the schematic's 1.905
+to 2.165, and no upsized 6T is drawn. Whether the gain over an upsized 6T
+of equal leakage holds after extraction has therefore not been measured.
 
 ## 5. Layout
 
