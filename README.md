@@ -223,9 +223,11 @@ several runs sharing it, so a run alone may be a little faster.
 The sum is about 360 CPU-minutes, so the whole of CI needs at least 45
 minutes on 8 cores, and the longest single run is the pattern at ss_cold.
 Its cycle was shortened from 10 to 6 ns to bring that run under 50
-CPU-minutes, as the design faults record explains. The figures of the
-whole clean-clone CI run are given with the issue that closed this
-revision, not here, because they come after this file.
+CPU-minutes, as the design faults record explains. In the clean-clone CI
+run of commit 9e3a08b, with every bench sharing the machine, the pattern
+took 2653 to 3044 s of ngspice time, 50.7 minutes at ss_cold and 50.1 at
+tt, so the limit of 50 CPU-minutes for one run is not met there. That run
+took 73.8 minutes and 427 CPU-minutes, outside the 60-minute target.
 
 ## 7. Files
 
