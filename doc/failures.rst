@@ -345,7 +345,12 @@ four such runs shared it in the last 12 minutes of the pattern runs of
 63b900d, when three cores stood idle; the cause of the slower runs was not
 found.
 Only a shorter pattern run would bring the whole under 60 minutes, and the
-overrun is listed in ``signoff/pending``.
+overrun was listed in ``signoff/pending``.
+The clean-clone CI run of commit fcd8de0, with nothing else running on the
+machine, then took 54.9 minutes (3291 s): its pattern runs took 2126 to
+2335 s and started 13.4 minutes in, and its faults took 147 s. The landing
+CI of the same commit reported 3580 s (59.7 minutes). The budget is met
+there with a thin margin, and the row was removed from the pending list.
 
 25. Device voltage above the access range, three attempts
 =========================================================

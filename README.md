@@ -92,7 +92,7 @@ again before its final reads.
 
 ## 3. Results
 
-The figures below come from the clean-clone CI run of commit 5b452b4
+The figures below come from the clean-clone CI run of commit fcd8de0
 (`bash .ci/run` on 8 cores, with `signoff run signoff/duiret.toml`), which
 ended SIGNOFF OPEN: every row built is met at every corner, and only the
 five self-test rows, not built yet, are open. `signoff run
@@ -274,9 +274,9 @@ below. The hardened cell measures 9.00 by 3.62 um.
 `signoff/layout.toml` checks DRC and LVS on the four blocks, a read current
 of cell (15, 15) on each block alone, and the kit's LU.b and wide-metal
 spacing rules with `tools/layout_rules.py`.
-In the clean-clone CI run of commit 5b452b4 it ended SIGNOFF PASS, its
-checks taking 135 s (DRC 34 s, LVS 11 s, extraction 11 s, the rows 62 s and
-the missing-via fault 17 s).
+In the clean-clone CI run of commit fcd8de0 it ended SIGNOFF PASS, its
+checks taking about 120 s (DRC 30 s, LVS 12 s, extraction 12 s, the rows
+52 s and the missing-via fault 14 s).
 
 The critical path was checked once against the whole extracted core at tt,
 on the same commit, by typing out the timing decks with
@@ -317,42 +317,45 @@ and for `make sweep` gnuplot (Debian's gnuplot-nox).
 machine is missing.
 
 The time of each run in a whole sign-off follows, from the clean-clone CI
-run of commit 5b452b4 on an 8-core machine, one ngspice thread a run and up
+run of commit fcd8de0 on an 8-core machine, one ngspice thread a run and up
 to eight runs sharing the machine. For the decks it is ngspice's elapsed
 time, and for the command benches (qcrit, strike, inversion, model) the
 time from the start to the end of the run's folder.
 
 | Bench | Runs in a sign-off | Time a run | Total |
 |---|---|---|---|
-| pattern | 5 | 2576 to 2916 s (ss_cold the longest) | 231 min |
-| address | 6, five corners and 0.9 V at tt | 412 to 511 s | 48 min |
-| bitline | 50, 10 seeds at each corner | 66 to 101 s | 67 min |
-| supply | 1 | 623 s | 10 min |
-| write | 5 | 144 to 176 s | 14 min |
-| access | 5 | 141 to 177 s | 13 min |
-| strike | 5 | 127 to 142 s | 11 min |
-| decoder | 5 | 54 to 71 s | 5.5 min |
-| model | 5 | 34 to 41 s | 3 min |
-| qcrit | 10 | 7 to 20 s | 2.4 min |
-| inversion | 1 | 63 s | 1 min |
-| fault decoder_alias | 5 decoder runs | 43 to 58 s | 4.3 min |
-| fault enable_swap_model | 5 model runs | 35 to 41 s | 3.2 min |
-| fault enable_swap | 5 Qcrit runs | 9 to 10 s | 0.8 min |
-| signoff/layout.toml, whole | 1 | 135 s | 2.3 min |
+| pattern | 5 | 2126 to 2335 s (ss_cold the longest) | 187 min |
+| address | 6, five corners and 0.9 V at tt | 351 to 421 s | 39 min |
+| bitline | 50, 10 seeds at each corner | 63 to 96 s | 62 min |
+| supply | 1 | 516 s | 8.6 min |
+| write | 5 | 127 to 157 s | 12 min |
+| access | 5 | 129 to 153 s | 12 min |
+| strike | 5 | 122 to 136 s | 11 min |
+| decoder | 5 | 40 to 49 s | 3.7 min |
+| model | 5 | 24 to 35 s | 2.3 min |
+| qcrit | 10 | 8 to 20 s | 2.2 min |
+| inversion | 1 | 51 s | 0.9 min |
+| fault decoder_alias | 5 decoder runs | 43 to 52 s | 4.0 min |
+| fault enable_swap_model | 5 model runs | 28 to 41 s | 2.8 min |
+| fault enable_swap | 5 Qcrit runs | 7 to 8 s | 0.6 min |
+| signoff/layout.toml, whole | 1 | about 120 s | 2 min |
 | pytest | 1 | about 62 s | 1 min |
 
-The sum is about 415 minutes of run time. No single run reaches the 50
+The sum is about 351 minutes of run time. No single run reaches the 50
 CPU-minutes allowed to one run; the pattern at ss_cold comes nearest, at
-48.6 minutes. The whole of CI took 65.8 minutes (3950 s from the start of
-`.ci/run` to its end), over the 60 minutes that the budget allows; the run
-of commit 63b900d before it took 64.2 minutes. signoff started the runs in
-the order of the rows that use them, the locked rows first, and not in the
-order of the bench list, so the five pattern runs started 14.7 minutes
-after `.ci/run` began, behind the Qcrit, strike, inversion, write, access,
-bitline, leakage and supply runs, and the rows ended with the pattern at
-ss_cold 63.3 minutes in.
-The faults then took 2.5 minutes. The overrun stands in `signoff/pending`
-as ci_wall_time.
+38.9 minutes. The whole of CI took 54.9 minutes (3291 s from the start of
+`.ci/run` to its end), within the 60 minutes that the budget allows. The
+landing CI of the same commit reported 3580 s (59.7 minutes), so the margin
+there is thin. signoff started the runs in the order of the rows that use
+them, the locked rows first, and not in the order of the bench list, so the
+five pattern runs started 13.4 to 14.0 minutes after `.ci/run` began,
+behind the Qcrit, strike, inversion, write, access, bitline, leakage and
+supply runs, and the rows ended with the pattern at ss_cold 52.4 minutes
+in. The faults then took 147 s.
+The two clean-clone runs before it, of commits 63b900d and 5b452b4, took
+64.2 and 65.8 minutes, with pattern runs of 2306 to 2916 s on the same
+decks and circuit; the design faults record, entry 24, gives what was seen
+of that difference.
 
 ## 8. Files
 
