@@ -258,10 +258,12 @@ proc initial_state {words lines periphery prefix core} {
 # Measures
 # ------------------------------------------------------------------------------
 # Edge measures have names of their own, because a failed measure keeps the
-# value of an earlier one of the same name, and any failed measure stops
-# ngspice with an error, so the run gives no figure. Static levels are read
-# by index from a copy of the run linearized on its 100 ps step, which prints
-# nothing.
+# value of an earlier one of the same name. ngspice goes on after a failed
+# measure or a let that names a missing vector, and leaves that vector
+# undefined or at its earlier value, so a figure built from one prints empty,
+# which gives no figure, and a sum counts what held rather than what went
+# wrong, so a term that fails counts as wrong. Static levels are read by index
+# from a copy of the run linearized on its 100 ps step, which prints nothing.
 proc sample_index {time_ns} {
     return [expr {round($time_ns / 0.1)}]
 }
@@ -270,14 +272,16 @@ proc linearized {} {
     return "set main = \$curplot\nset half_level = \"\$&half\"\nlinearize\n"
 }
 
-# Adds to count every cell whose q is not its bit at time_ns
+# Adds to count every cell whose q holds its bit at time_ns, and the number
+# of cells checked to ::checked(count); what did not count is wrong
 proc cell_check {count words prefix core time_ns} {
     set index [sample_index $time_ns]
     set text ""
     foreach node [cell_nodes $words $prefix $core] {
         lassign $node q qb bit
-        set compare [expr {$bit ? "lt" : "gt"}]
+        set compare [expr {$bit ? "gt" : "lt"}]
         append text "let $count = $count + (v($q)\[$index\] $compare \$half_level)\n"
+        incr ::checked($count)
     }
     return $text
 }
@@ -394,17 +398,19 @@ puts $file "let half = v(vdd)\[0\]/2"
 puts -nonewline $file [linearized]
 puts $file "\n* every read, bit by bit\nlet correct = 0"
 puts -nonewline $file [read_check $cycles $period]
-puts $file "\n* every cell at the end of every cycle and after the supply returns\nlet wrong = 0"
+puts $file "\n* every cell at the end of every cycle and after the supply returns\nlet held = 0"
+set ::checked(held) 0
 set words $start_words
 foreach cycle $cycles {
     lassign $cycle kind address word edge
     if {$kind eq "rest"} {
-        puts -nonewline $file [cell_check wrong $words xdut.xarray 0 $restored]
+        puts -nonewline $file [cell_check held $words xdut.xarray 0 $restored]
         continue
     }
     if {$kind eq "write"} { lset words $address $word }
-    puts -nonewline $file [cell_check wrong $words xdut.xarray 0 [expr {$edge + 0.9 * $period}]]
+    puts -nonewline $file [cell_check held $words xdut.xarray 0 [expr {$edge + 0.9 * $period}]]
 }
+puts $file "let wrong = $::checked(held) - held"
 puts $file "echo \"bits_correct = \$&correct\""
 puts $file "echo \"cells_wrong = \$&wrong\""
 puts $file "rusage all\n.endc\n.end"
@@ -431,13 +437,15 @@ puts -nonewline $file [save_lines [concat v(vdd) [cell_saves $inverse_words xdut
 puts $file [format "tran 100p %.1fn 0 1n uic" [expr {[last_edge $cycles] + $period}]]
 puts $file "let half = v(vdd)\[0\]/2"
 puts -nonewline $file [linearized]
-puts $file "let wrong = 0"
+puts $file "let held = 0"
+set ::checked(held) 0
 set words $inverse_words
 foreach cycle $cycles {
     lassign $cycle kind address word edge
     if {$kind eq "write"} { lset words $address $word }
-    puts -nonewline $file [cell_check wrong $words xdut.xarray 0 [expr {$edge + 0.9 * $period}]]
+    puts -nonewline $file [cell_check held $words xdut.xarray 0 [expr {$edge + 0.9 * $period}]]
 }
+puts $file "let wrong = $::checked(held) - held"
 puts $file "echo \"cells_wrong = \$&wrong\""
 puts $file "rusage all\n.endc\n.end"
 close $file
@@ -614,8 +622,10 @@ proc timing_deck {name title text cycles words saved stop control {extra ""}} {
     puts $file "let half = v(vdd)\[0\]/2\nlet full = v(vdd)\[0\]"
     puts $file "\n* stored states after the settling cycle"
     puts -nonewline $file [linearized]
-    puts $file "let moved = 0"
-    puts -nonewline $file [cell_check moved $words xfix.xcore [core_kind] 11.0]
+    puts $file "let kept = 0"
+    set ::checked(kept) 0
+    puts -nonewline $file [cell_check kept $words xfix.xcore [core_kind] 11.0]
+    puts $file "let moved = $::checked(kept) - kept"
     puts $file "set moved_count = \"\$&moved\"\nsetplot \$main\nlet moved = \$moved_count"
     puts $file "\nif moved eq 0"
     puts -nonewline $file $control
@@ -809,13 +819,20 @@ set voltages "
 let window = time ge 11.9n
 let device_v_core = full
 let device_v_column = full
+let measured = 0
 "
+# Each pair and each peak has a vector of its own and counts once it is
+# measured, so a missing node cannot leave an earlier pair's value in place
+set measures 0
 dict for {pair kind} $terminal_pairs {
     lassign $pair first second
     foreach node $pair { if {$node ne "0"} { lappend voltage_saves v($node) } }
     set difference [expr {$first eq "0" ? "v($second)" : "v($first)-v($second)"}]
-    append voltages "let pair = vecmax(abs($difference)*window)\n"
-    append voltages "let device_v_$kind = (pair gt device_v_$kind) ? pair : device_v_$kind\n"
+    set name pair$measures
+    append voltages "let $name = vecmax(abs($difference)*window)\n"
+    append voltages "let device_v_$kind = ($name gt device_v_$kind) ? $name : device_v_$kind\n"
+    append voltages "let measured = measured + ($name eq $name)\n"
+    incr measures
 }
 append voltages "let device_v_max = (device_v_core gt device_v_column) ? device_v_core : device_v_column
 let high = 0
@@ -827,17 +844,27 @@ foreach line {bl blb} {
     for {set b 0} {$b < $columns} {incr b} { lappend bitlines xfix.$line$b }
 }
 foreach line $bitlines {
-    append voltages "let peak = vecmax(v($line)*window)\nlet high = (peak gt high) ? peak : high\n"
-    append voltages "let peak = vecmax(v($line)*settled)\nlet held = (peak gt held) ? peak : held\n"
+    foreach {window extreme} {window high settled held} {
+        set name peak$measures
+        append voltages "let $name = vecmax(v($line)*$window)\n"
+        append voltages "let $extreme = ($name gt $extreme) ? $name : $extreme\n"
+        append voltages "let measured = measured + ($name eq $name)\n"
+        incr measures
+    }
 }
 lappend voltage_saves v(blp) v(blbp)
 append voltages "let bitline_peak_mv = (high - full)*1e3
 let bitline_held_mv = (held - full)*1e3
-echo \"device_v_core = \$&device_v_core\"
-echo \"device_v_column = \$&device_v_column\"
-echo \"device_v_max = \$&device_v_max\"
-echo \"bitline_peak_mv = \$&bitline_peak_mv\"
-echo \"bitline_held_mv = \$&bitline_held_mv\"
+* a pair or peak not measured leaves the maximum short of it, so all must count
+if measured eq $measures
+  echo \"device_v_core = \$&device_v_core\"
+  echo \"device_v_column = \$&device_v_column\"
+  echo \"device_v_max = \$&device_v_max\"
+  echo \"bitline_peak_mv = \$&bitline_peak_mv\"
+  echo \"bitline_held_mv = \$&bitline_held_mv\"
+else
+  echo \"bitline: a device voltage was not measured, no figure\"
+end
 "
 
 set words [lrepeat $rows 0xaaaa]

@@ -95,10 +95,12 @@ append text {let half = v(vdd)[0]/2}
 append text "\n"
 
 # Every line at both instants of every step: WL high and WLB low only for
-# the addressed row while WLEN is high. Each measure has a name of its own,
-# so a failed measure leaves its vector undefined and the line that uses it
-# stops the run with an error, rather than counting an earlier value.
-append text "\n* lines at the wrong level\nlet wrong = 0\n"
+# the addressed row while WLEN is high. ngspice goes on after a failed
+# measure and after a let that names the missing vector, so the sum counts
+# the lines at the right level, each measure under a name of its own, and a
+# line not measured counts as wrong.
+append text "\n* lines at the right level\nlet right = 0\n"
+set checks 0
 for {set k 0} {$k < $rows} {incr k} {
     foreach {instant on tag} [list $check_off 0 off $check_on 1 on] {
         set at [format %.3fn [expr {$k * $step_ns + $instant}]]
@@ -106,13 +108,15 @@ for {set k 0} {$k < $rows} {incr k} {
             set selected [expr {$on && $r == $k}]
             set name wl${r}_${tag}$k
             append text "meas tran $name find v(wl$r) at=$at\n"
-            append text "let wrong = wrong + [expr {$selected ? "($name lt half)" : "($name gt half)"}]\n"
+            append text "let right = right + [expr {$selected ? "($name gt half)" : "($name lt half)"}]\n"
             set name wlb${r}_${tag}$k
             append text "meas tran $name find v(wlb$r) at=$at\n"
-            append text "let wrong = wrong + [expr {$selected ? "($name gt half)" : "($name lt half)"}]\n"
+            append text "let right = right + [expr {$selected ? "($name lt half)" : "($name gt half)"}]\n"
+            incr checks 2
         }
     }
 }
+append text "let wrong = $checks - right\n"
 append text "echo \"rows_wrong = \$&wrong\"\n"
 append text "rusage all\n.endc\n.end\n"
 

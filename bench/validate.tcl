@@ -19,11 +19,12 @@ set sets {
 
 # Runs: {set bench corner}
 set runs {
-    {chosen pattern16 sf_cold} {chosen pattern16_count sf_cold} {landed pattern16_count sf_cold}
+    {chosen pattern16_full sf_cold} {chosen pattern16_count sf_cold} {landed pattern16_count sf_cold}
     {chosen write tt} {fine write tt} {chosen write ss_cold} {fine write ss_cold}
     {chosen access tt} {fine access tt} {chosen access ss_cold} {fine access ss_cold}
     {chosen bitline tt} {fine bitline tt} {chosen bitline ss_cold} {fine bitline ss_cold}
-    {chosen address tt} {chosen address_full tt} {chosen address ss_cold} {chosen address_full ss_cold}
+    {chosen address_count tt} {chosen address_full tt} {chosen address_count ss_cold} {chosen address_full ss_cold}
+    {chosen address_count ff_hot} {chosen address_full ff_hot}
 }
 if {[info exists env(VALIDATE_RUNS)]} { set runs $env(VALIDATE_RUNS) }
 
@@ -37,29 +38,51 @@ proc read_file {path} {
     return $text
 }
 
+# A copy of a count deck beside the configuration: the count decks' reltol
+# line taken out or put in after the include line, where they carry it, and
+# the least margin of every check printed. A check compares a sampled level
+# with half_level; its margin is how far the level lies on the right side,
+# so the two solver settings can be compared by more than a count.
+set strip "* reltol of a count deck, see the design faults record\n.options reltol=1e-3\n"
+set include ".include sg13g2_stdcell.spice\n"
+proc count_copy {source target reltol} {
+    global root work strip include
+    set deck [read_file [file join $root bench $source]]
+    if {[string first $include $deck] < 0} { error "validate: $source has no include line" }
+    set deck [string map [list $strip ""] $deck]
+    if {$reltol eq "count"} { set deck [string map [list $include "$include$strip"] $deck] }
+    set pattern {^let (\w+) = \1 \+ \((v\([^)]+\)\[\d+\]) (gt|lt) \$half_level\)$}
+    set text ""
+    set checks 0
+    foreach line [split $deck "\n"] {
+        append text "$line\n"
+        if {$line eq "linearize"} { append text "let least = 10\n" }
+        if {![regexp $pattern $line -> - level compare]} { continue }
+        set margin [expr {$compare eq "gt" ? "$level - \$half_level" : "\$half_level - $level"}]
+        append text "let margin = $margin\nif margin lt least\n  let least = margin\nend\n"
+        incr checks
+    }
+    if {$checks == 0} { error "validate: $source has no level check" }
+    if {[string first "linearize\nlet least" $text] < 0} { error "validate: $source has no linearize line" }
+    set marker "rusage all\n"
+    if {[string first $marker $text] < 0} { error "validate: $source has no rusage line" }
+    set text [string map [list $marker "echo \"least_margin_v = \$&least\"\n$marker"] $text]
+    set file [open [file join $work $target.sp] w]
+    puts -nonewline $file [string range $text 0 end-1]
+    close $file
+    return "\n\[\[bench\]\]\nname = \"$target\"\ndeck = \"build/validate/$target.sp\"\nminutes = 120\n"
+}
+
 file mkdir $work
 set base [read_file $config]
-append base "\n\[\[bench\]\]\nname = \"pattern16\"\ndeck = \"bench/pattern16.sp\"\n"
-
-# The address deck on the configuration's own reltol, without the count
-# decks' looser line
-set deck [read_file [file join $root bench address.sp]]
-set strip "* reltol of a count deck, see the design faults record\n.options reltol=1e-3\n"
-if {[string first $strip $deck] < 0} { error "validate: address.sp has no count-deck reltol line" }
-set file [open [file join $work address_full.sp] w]
-puts -nonewline $file [string map [list $strip ""] $deck]
-close $file
-append base "\n\[\[bench\]\]\nname = \"address_full\"\ndeck = \"build/validate/address_full.sp\"\nminutes = 120\n"
-
-# pattern16 with the count decks' line, taken from address.sp, after its
-# include line, where the count decks carry it
-set deck [read_file [file join $root bench pattern16.sp]]
-set include ".include sg13g2_stdcell.spice\n"
-if {[string first $include $deck] < 0} { error "validate: pattern16.sp has no include line" }
-set file [open [file join $work pattern16_count.sp] w]
-puts -nonewline $file [string map [list $include "$include$strip"] $deck]
-close $file
-append base "\n\[\[bench\]\]\nname = \"pattern16_count\"\ndeck = \"build/validate/pattern16_count.sp\"\n"
+foreach {source target reltol} {
+    address.sp   address_full   configuration
+    address.sp   address_count  count
+    pattern16.sp pattern16_full configuration
+    pattern16.sp pattern16_count count
+} {
+    append base [count_copy $source $target $reltol]
+}
 
 # The tighter runs take several times longer than a bench's default limit
 regsub -all {(name = "(write|access|bitline)"\n)} $base "\\1minutes = 120\n" base

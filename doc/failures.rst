@@ -250,18 +250,50 @@ the whole set). The table gives both figures.
      - 301.391 mV
      - 0.71%
 
-Every figure lies within 1%. The count decks keep reltol 1e-3 with the
-configuration's chgtol. Their check of every cell at the end of every
-cycle found no cell wrong on the first 16 cycles at sf_cold
-(``pattern16``, same run) and on the whole pattern with its retention dip
-at all five corners (``signoff sim signoff/duiret.toml pattern --corner
-C``, one run for each corner, 512 of 512 bits read at each). The landed
-settings, with ngspice's default chgtol, were not rerun on the present
-circuit. Only the pattern and address decks, whose figures count correct
-bits, carry the looser reltol; pattern16 no longer does, and
-``bench/validate.tcl`` runs it at the configuration's settings and, in a
-copy with the count decks' line, at theirs. No deck sets chgtol or a step
-limit of its own. The validation runs were not repeated after that change.
+Every figure lies within 1%. These timing runs were not repeated on the
+present circuit.
+
+Only the pattern and address decks, whose figures count correct bits and
+cells, carry a looser reltol of 1e-3, in a line after their include line
+that overrides the configuration's reltol alone; they keep its chgtol, and
+no deck sets chgtol or a step limit of its own. ``bench/validate.tcl`` makes
+copies of address.sp and pattern16.sp (the checkerboard written downward,
+every cell checked at the end of every cycle) at both reltols, each printing
+beside its count the least margin of its checks, the distance of a sampled
+level from half the supply on its right side. They were run on the circuit
+of commit 3a9205b, with the decks' checks as in the commit that followed
+(``VALIDATE_RUNS='...' tclsh bench/validate.tcl 8``, one run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - reltol 1e-4 (configuration)
+     - reltol 1e-3 (count decks)
+     - ngspice time
+   * - address, tt
+     - 80 bits, least margin 0.600 V
+     - 80 bits, least margin 0.600 V
+     - 880 s against 410 s
+   * - address, ss_cold
+     - 80 bits, least margin 0.540 V
+     - 80 bits, least margin 0.540 V
+     - 898 s against 420 s
+   * - address, ff_hot
+     - 80 bits, least margin 0.659985 V
+     - 80 bits, least margin 0.659983 V
+     - 836 s against 390 s
+   * - pattern16, sf_cold
+     - 0 cells wrong, least margin 0.539976 V
+     - 0 cells wrong, least margin 0.539977 V
+     - 1258 s against 571 s
+
+The counts agree, and every sampled output and cell lies at its rail within
+25 uV at both settings, so the looser reltol moves no figure of these decks
+while it halves their run time. The whole pattern, with its retention dip,
+was not run at reltol 1e-4; at 1e-3 it reads 512 of 512 bits with no cell
+wrong at all five corners in every CI run. The landed settings, with
+ngspice's default chgtol, were not rerun on the present circuit.
 
 21. Typical wiring at every corner
 ==================================
@@ -396,3 +428,27 @@ above did not reach. The row stays in ``signoff/pending`` with its best
 figure of 1.485 V. Attempt 1's wider WL driver, the only change of it in
 the core, brought the core figure to 1.457 V, and was not landed alone
 because the latches stay at 1.43 V.
+
+26. Counts that a failed check left short
+=========================================
+
+The decoder bench said that a failed measure stops the run with an error.
+It does not: ngspice 45 prints the failure, leaves the vector undefined and
+goes on, and a let that names a missing vector prints an error and leaves
+its target as it was (a four-line deck run with ``ngspice -b``). So a sum
+of lines or cells at the wrong level skipped a check that could not be
+made, and the decoder's rows_wrong, the pattern's cells_wrong, the settling
+guard of the timing decks (cells moved) and the bitline bench's device
+voltages and bitline peaks, a maximum over pairs that reused one vector
+name, could each come out short with no sign in the figure. Fix: each sum
+counts the lines or cells at their right level, and the figure is the
+number checked less that sum, so a check not made counts as wrong. Each
+device pair and bitline peak has a vector of its own, and the bitline bench
+prints its device voltages only when every one was measured. bits_correct,
+the edge measures and the bitline split already failed safe: a count of
+correct bits, or a counter of measured edges before the figure. Three
+pytest cases point one check of the pattern, one measure of the decoder and
+one device pair of the bitline bench at a missing vector. Run on the decks
+of commit 3a9205b, the pattern case gave the earlier count and the decoder
+case 0 lines wrong, and the bitline deck, with the edit aimed at its one
+shared name, printed every device voltage.

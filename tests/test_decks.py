@@ -45,12 +45,15 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time}n {level}" for time, level in points) + ")"
 
 
-def run_deck(folder, name, waves=None, elements=()):
+def run_deck(folder, name, waves=None, elements=(), edit=None):
     """Runs the control block of bench/NAME with every saved voltage a
     source (its .ic level unless waves names it) and every saved current
     through a source of its own, loaded by the given elements. A vector
-    saved twice gets one source."""
+    saved twice gets one source. edit, if given, rewrites the deck's text
+    first."""
     text = (ROOT / "bench" / name).read_text()
+    if edit:
+        text = edit(text)
     control = control_block(text)
     levels = initial_levels(text) | {"vdd": VDD}
     waves = waves or {}
@@ -142,12 +145,22 @@ def splits(values):
     return waves
 
 
-def probe_run(folder, waves):
+def probe_run(folder, waves, edit=None):
     elements = [line.replace("node_tail", next(
         f"node{index}" for index, (kind, name) in enumerate(saved_vectors(
             control_block((ROOT / "bench" / "bitline.sp").read_text())))
         if name == "vtail_drain")) for line in PROBE]
-    return run_deck(folder, "bitline.sp", waves, elements)
+    return run_deck(folder, "bitline.sp", waves, elements, edit)
+
+
+def missing_node(pattern):
+    """An edit that points the first match of pattern, a measure's or a
+    check's node, at a vector the run does not have."""
+    def edit(text):
+        edited, count = re.subn(pattern, "v(nosuch)", text, count=1)
+        assert count == 1
+        return edited
+    return edit
 
 
 @pytest.mark.parametrize("least", [0, 15])
@@ -259,6 +272,14 @@ def test_pattern_disturbed_cell(tmp_path, node, board_points):
                                       + (66 - board_points))
 
 
+def test_pattern_check_not_made(tmp_path):
+    # the first check of a cell that holds its bit names a missing vector:
+    # it counts as wrong, not as held
+    _, figures = run_deck(tmp_path, "pattern.sp", edit=missing_node(
+        r"v\(xdut\.xarray\.q_r0_c0\)(?=\[\d+\] \w+ \$half_level)"))
+    assert figures["cells_wrong"] == HELD_WRONG + 1
+
+
 # ==============================================================================
 # write.sp: the worse of two write times, each after WL mid-rail
 # ==============================================================================
@@ -333,6 +354,16 @@ def test_device_voltage_wordline_dip(tmp_path):
     assert figures["device_v_max"] == pytest.approx(VDD + 0.2, abs=0.005)
 
 
+def test_device_voltage_not_measured(tmp_path):
+    # one device pair names a missing vector: no device voltage is printed
+    waves = RAMPS | splits([300] * 16)
+    output, figures = probe_run(tmp_path, waves, missing_node(
+        r"(?<=let pair0 = vecmax\(abs\()v\([^)]*\)"))
+    assert "device_v_max" not in figures
+    assert "bitline_peak_mv" not in figures
+    assert "device voltage was not measured" in output
+
+
 def test_device_voltage_latch_node(tmp_path):
     waves = RAMPS | splits([300] * 16)
     waves["xfix.xperiphery.xoutput4.x_b"] = spike(17.3, VDD + 0.25, VDD)
@@ -389,3 +420,11 @@ def test_decoder_enable_ignored(tmp_path):
                          (16.0, VDD)])
     _, figures = run_deck(tmp_path, "decoder.sp", waves)
     assert figures["rows_wrong"] == 2
+
+
+def test_decoder_line_not_measured(tmp_path):
+    # one measure names a missing vector: its line counts as wrong
+    _, figures = run_deck(tmp_path, "decoder.sp",
+                          decoder_waves({k: [k] for k in range(16)}),
+                          edit=missing_node(r"(?<=find )v\(wl3\)"))
+    assert figures["rows_wrong"] == 1
