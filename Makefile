@@ -30,11 +30,18 @@ netlists:
 # ------------------------------------------------------------------------------
 # Drawn cells and core, written to build/gds
 # ------------------------------------------------------------------------------
+# The kit's PCell library writes each preprocessed module to a fixed name in
+# the temporary folder and removes it after loading, so two KLayout runs at
+# once (the faults build side by side) can remove each other's file. Each
+# run gets a temporary folder of its own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/duiret_layout.py
+	$(KLAYOUT_RUN) layout/duiret_layout.py; status=$$?; rm -rf $$tmp; exit $$status
 
 picture: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/duiret_png.py
+	$(KLAYOUT_RUN) layout/duiret_png.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # ------------------------------------------------------------------------------
 # What CI runs

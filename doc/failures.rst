@@ -452,3 +452,17 @@ one device pair of the bitline bench at a missing vector. Run on the decks
 of commit 3a9205b, the pattern case gave the earlier count and the decoder
 case 0 lines wrong, and the bitline deck, with the edit aimed at its one
 shared name, printed every device voltage.
+
+27. Two layout builds at once
+=============================
+
+In the clean-clone CI run of commit a5c932f the enable_swap fault's build
+failed, which signoff counts as no catch: KLayout stopped with
+``FileNotFoundError`` on ``/tmp/ntap1_code_pre.py``. The kit's PCell
+library writes each preprocessed module to a fixed name in the temporary
+folder and removes it once loaded, and signoff built the two enable-swap
+faults (both ``make layout``) side by side, so one run removed the file that
+the other was about to read. The earlier clean-clone runs passed by timing
+alone. Fix: ``make layout`` and ``make picture`` give each KLayout run a
+temporary folder of its own through TMPDIR. Three ``make layout`` runs at
+once in three clones then all passed, and no such file was left in /tmp.
