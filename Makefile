@@ -2,7 +2,7 @@
 # Makefile : netlists, typical-corner benches, tests and sweeps
 # ==============================================================================
 SIGNOFF ?= signoff
-PYTHON  ?= python3
+PYTHON  ?= $(firstword $(wildcard build/venv/bin/python3) python3)
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/duiret.toml
@@ -37,8 +37,15 @@ netlists:
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
+# The critical path for the timing benches and a row of cells for the decoder
+# bench, every capacitor on the corner's wire param
+WIRED = tclsh layout/wired_netlist.tcl
+
 layout:
 	$(KLAYOUT_RUN) layout/duiret_layout.py; status=$$?; rm -rf $$tmp; exit $$status
+	$(SIGNOFF) extract signoff/layout.toml duiret_path duiret_cell --to build/extracted
+	$(WIRED) path build/extracted/duiret_path.spice build/netlist/duiret_path.spice
+	$(WIRED) row build/extracted/duiret_cell.spice 16 build/netlist/duiret_row.spice
 
 picture: layout
 	$(KLAYOUT_RUN) layout/duiret_png.py; status=$$?; rm -rf $$tmp; exit $$status
@@ -47,8 +54,16 @@ picture: layout
 # What CI runs
 # ------------------------------------------------------------------------------
 # The configurations run side by side, each into a log of its own, which is
-# printed when both have finished.
-test: netlists layout pytest signoff
+# printed when both have finished. pytest runs beside them, since its few
+# minutes on one core would otherwise add to the wall time, and its log comes
+# last.
+test: netlists layout
+	@mkdir -p build; \
+	$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests || status=1; \
+	echo "--- pytest"; cat build/pytest.log; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -521,8 +521,11 @@ close $file
 # wire_loads.spice
 # ------------------------------------------------------------------------------
 # Magic extracts typical wiring at every corner, so each port net of the drawn
-# core gets (wire - 1) times its extracted capacitance to ground. At the fast
-# corner the value is negative, which ngspice simulates as intended.
+# cells and core gets (wire - 1) times its extracted capacitance to ground. At
+# the fast corner the value is negative, which ngspice simulates as intended.
+# These loads serve the leakage bench and the check of the critical path
+# against the whole core. The critical path itself has a netlist whose every
+# capacitor follows the wire param, so it gets none.
 proc wire_loads {table target} {
     set handle [open $table]
     set lines [split [read $handle] "\n"]
@@ -534,6 +537,7 @@ proc wire_loads {table target} {
             error "$table: cannot read '$line'"
         }
         lassign $line block net ff
+        if {$block eq "duiret_path"} { continue }
         if {$block ni $blocks} { lappend blocks $block }
         lappend nets($block) $net $ff
     }
@@ -580,7 +584,9 @@ proc fixture_name {core} {
 
 # A critical-path deck is the core deck with duiret_path in place of
 # duiret_core. The banner line names the new file, and a line after the
-# banner says where it came from. The map applies to every other line.
+# banner says where it came from. The map applies to every other line. The
+# path's netlist carries every capacitor on the corner's wire param already,
+# so its copy drops the core's port-net wiring and the include that brings it.
 proc path_copy {source target about map} {
     set handle [open $source]
     set lines [split [read $handle] "\n"]
@@ -592,6 +598,8 @@ proc path_copy {source target about map} {
     set map [concat {duiret_core duiret_path} $map]
     set head [string map $map [join [lrange $lines 0 [expr {$index - 1}]] "\n"]]
     set body [string map $map [join [lrange $lines [expr {$index + 2}] end] "\n"]]
+    regsub -line {^\.include bench/wire_loads\.spice\n} $body {} body
+    regsub {\n\* corner wiring of the core's port nets\n.*?\n\n} $body "\n" body
     set file [open $target w]
     puts $file $head
     puts $file "* $target : $about"
@@ -689,44 +697,57 @@ timing_deck write.sp "Duiret write time, hardened cell against plain cell" \
     {v(vdd) v(xfix.wl15) v(qh) v(qbh) v(qp) v(qbp) v(xfix.bl15) v(xfix.blb15) v(blp) v(blbp)} \
     42 $control
 
-# access.sp: a read of row 15, a write of the opposite word and a second
-# read, in which every output moves. Row 15 is the only whole row of the
-# critical path. The window runs past the specification's 5 ns.
-set words [lrepeat $rows 0xaaaa]
+# access.sp: reads of row 15 holding 0x0000 and, after a write, 0xffff, the
+# words with the least bitline split. The output latches start at ones, so
+# every output moves in both reads. Row 15 is the only whole row of the
+# critical path. The figure is the later of the two reads' last output
+# edges, and each window runs past the specification's 5 ns.
+set words [lrepeat $rows 0x0000]
 set measures ""
+set outputs "* output latches holding ones from an earlier read\n"
 for {set b 0} {$b < $columns} {incr b} {
-    append measures "meas tran q_edge$b when v(q$b)=\$&half cross=1 td=32n\n"
-    append measures "let last = (q_edge$b gt last) ? q_edge$b : last\n"
-    append measures "let counted = counted + (q_edge$b eq q_edge$b)\n"
+    append outputs ".ic v(q$b)={vdd} v(xfix.xperiphery.xoutput$b.x_b)=0\n"
+}
+foreach read {0 1} edge {12 32} {
+    append measures "meas tran clk_rise$read when v(xfix.clk)=\$&half rise=1 td=[expr {$edge - 0.5}]n\n"
+    for {set b 0} {$b < $columns} {incr b} {
+        append measures "meas tran q_edge${read}_$b when v(q$b)=\$&half cross=1 td=${edge}n\n"
+        append measures "let delay = q_edge${read}_$b - clk_rise$read\n"
+        append measures "let last = (delay gt last) ? delay : last\n"
+        append measures "let counted = counted + (q_edge${read}_$b eq q_edge${read}_$b)*(clk_rise$read eq clk_rise$read)\n"
+    }
 }
 timing_deck access.sp "Duiret clock to valid data" \
-    "clock to output of a read of row 15" \
-    [list {idle 15 0} {read 15 0xaaaa} {write 15 0x5555} {read 15 0x5555}] $words \
+    "clock to output of reads of 0x0000 and 0xffff in row 15" \
+    [list {idle 15 0} {read 15 0x0000} {write 15 0xffff} {read 15 0xffff}] $words \
     [concat v(vdd) v(xfix.clk) [output_saves]] \
-    38.5 "meas tran clk_rise when v(xfix.clk)=\$&half rise=1 td=31.5n
-let last = 0
+    38.5 "let last = 0
 let counted = 0
 $measures
 * a failed measure leaves last at an older edge, so every edge must count
-if counted eq $columns
-  let clk_to_q_ns = (last - clk_rise)*1e9
+if counted eq [expr {2 * $columns}]
+  let clk_to_q_ns = last*1e9
   echo \"clk_to_q_ns = \$&clk_to_q_ns\"
 else
   echo \"access: an output did not move, no figure\"
 end
-"
+" [string trimright $outputs]
 
-# bitline.sp: one read of row 15; the split of every column where SAE reaches
-# the threshold of the sense amplifier's tail device, when the latch starts to
-# conduct. The threshold is read from a probe device of the tail's size whose
-# gate ramps slowly during the settling cycle, at a drain current of 100 nA
-# times W/L. Its measure starts at 1 ns, past the charging spike of the
-# drain at the start under uic, with the gate still far below threshold.
-# The bench runs on through the precharge after the read and also gives the
-# largest voltage between two terminals of any device of the core and the
-# column blocks, from the read's clock edge on, the highest bitline above vdd,
-# and the highest bitline above vdd from 1 ns after sensing to the clock fall.
-# Each device's pairs of terminals are taken from the schematics.
+# bitline.sp: reads of row 15 holding 0x0000 and, after a write, 0xffff, the
+# words in which every column discharges the same side and the coupling
+# between neighbouring pairs works against the split. The split of every
+# column is taken where SAE reaches the threshold of the sense amplifier's
+# tail device, when the latch starts to conduct, and so is the split at the
+# latch's own inputs. The threshold is the gate voltage of a probe device of
+# the tail's size at a drain current of 100 nA times W/L, with its drain at
+# vdd. A current source and the probe's own drain current, mirrored, charge
+# its gate until the two agree, so the threshold is a settled level and not
+# a point on a ramp that the time step would move. The bench runs on through
+# the precharge after each read and also gives the largest voltage between
+# two terminals of any device of the core and the column blocks, from the
+# first read's clock edge on, the highest bitline above vdd, and the highest
+# bitline above vdd from 1 ns after sensing to the clock fall. Each device's
+# pairs of terminals are taken from the schematics.
 
 # Ports and instance lines of every subcircuit in the given files
 proc subcircuits {paths} {
@@ -837,7 +858,7 @@ dict for {pair kind} $terminal_pairs {
 append voltages "let device_v_max = (device_v_core gt device_v_column) ? device_v_core : device_v_column
 let high = 0
 let held = 0
-let settled = (time ge 14n)*(time le 16.9n)
+let settled = (time ge 14n)*(time le 16.9n) + (time ge 34n)*(time le 36.9n)
 "
 set bitlines {blp blbp}
 foreach line {bl blb} {
@@ -868,39 +889,64 @@ end
 "
 
 set words [lrepeat $rows 0xaaaa]
-lset words 15 0x5555
-set saved "v(vdd) v(xfix.sae) v(tail_gate) i(vtail_drain)"
+lset words 15 0x0000
+set saved "v(vdd) v(xfix.sae) v(tail_gate)"
 set measures ""
+foreach read {0 1} word {0x0000 0xffff} edge {12 32} {
+    append measures "\n* read of $word\n"
+    append measures "meas tran sae_on$read when v(xfix.sae)=\$&tail_on rise=1 td=${edge}n\n"
+    for {set b 0} {$b < $columns} {incr b} {
+        set sign [expr {($word >> $b) & 1 ? 1 : -1}]
+        set sense xfix.xperiphery.xsense$b
+        foreach {name node} [list bl xfix.bl$b blb xfix.blb$b sa $sense.sa sab $sense.sab] {
+            append measures "meas tran ${name}_at${read}_$b find v($node) at=\$&sae_on$read\n"
+        }
+        append measures "let split = $sign*(bl_at${read}_$b - blb_at${read}_$b)*1e3\n"
+        append measures "let worst_word = (split lt worst) ? [expr {$word}] : worst_word\n"
+        append measures "let worst_column = (split lt worst) ? $b : worst_column\n"
+        append measures "let worst = (split lt worst) ? split : worst\n"
+        append measures "let latch = $sign*(sa_at${read}_$b - sab_at${read}_$b)*1e3\n"
+        append measures "let latch_worst = (latch lt latch_worst) ? latch : latch_worst\n"
+        append measures "let counted = counted + (bl_at${read}_$b eq bl_at${read}_$b)*(blb_at${read}_$b eq blb_at${read}_$b)"
+        append measures "*(sa_at${read}_$b eq sa_at${read}_$b)*(sab_at${read}_$b eq sab_at${read}_$b)\n"
+    }
+}
 for {set b 0} {$b < $columns} {incr b} {
-    append saved " v(xfix.bl$b) v(xfix.blb$b)"
-    set sign [expr {(0x5555 >> $b) & 1 ? 1 : -1}]
-    append measures "meas tran bl_at$b find v(xfix.bl$b) at=\$&sae_on\n"
-    append measures "meas tran blb_at$b find v(xfix.blb$b) at=\$&sae_on\n"
-    append measures "let split = $sign*(bl_at$b - blb_at$b)*1e3\n"
-    append measures "let worst = (split lt worst) ? split : worst\n"
-    append measures "let counted = counted + (bl_at$b eq bl_at$b)*(blb_at$b eq blb_at$b)\n"
+    append saved " v(xfix.bl$b) v(xfix.blb$b) v(xfix.xperiphery.xsense$b.sa) v(xfix.xperiphery.xsense$b.sab)"
 }
 set saved [split $saved]
 foreach vector [lsort -unique $voltage_saves] {
     if {$vector ni $saved} { lappend saved $vector }
 }
 timing_deck bitline.sp "Duiret bitline differential at sense enable" \
-    "bitline split at sense enable, one read" \
-    [list {idle 15 0} {read 15 0x5555}] $words $saved \
-    18.5 "meas tran tail_on find v(tail_gate) when i(vtail_drain)=-1.154e-6 td=1n
-meas tran sae_on when v(xfix.sae)=\$&tail_on rise=1 td=12n
+    "bitline split at sense enable, words 0x0000 and 0xffff" \
+    [list {idle 15 0} {read 15 0x0000} {write 15 0xffff} {read 15 0xffff}] $words $saved \
+    38.5 "
+* probe threshold, settled well before the first read
+meas tran tail_on find v(tail_gate) at=11.5n
+meas tran tail_early find v(tail_gate) at=9.5n
+let tail_drift = abs(tail_on - tail_early)
 echo \"tail_threshold_v = \$&tail_on\"
 let worst = 1e6
+let worst_word = -1
+let worst_column = -1
+let latch_worst = 1e6
 let counted = 0
 $measures
-* a failed measure leaves worst at its start value, so every column must count
-if counted eq $columns
+* a failed measure leaves worst at its start value, so every column of both
+* reads must count, and the probe must have settled
+if (counted eq [expr {2 * $columns}]) and (tail_drift lt 1e-3)
   echo \"diff_mv = \$&worst\"
+  echo \"diff_word = \$&worst_word\"
+  echo \"diff_column = \$&worst_column\"
+  echo \"latch_diff_mv = \$&latch_worst\"
 else
-  echo \"bitline: a column was not measured, no figure\"
+  echo \"bitline: a column was not measured or the probe did not settle, no figure\"
 end
 $voltages" "* threshold probe of the sense amplifier's tail device, without a mismatch draw
 * of its own, so that the sampling instant follows the column alone
-vtail_drain tail_drain 0 {vdd}
-vtail_gate  tail_gate  0 pwl(0 0 10n {vdd})
-xtail_probe tail_drain tail_gate 0 0 sg13_lv_nmos w=1.50u l=0.13u ng=1 mm_ok=0"
+vtail_drain  tail_drain 0 {vdd}
+xtail_probe  tail_drain tail_gate 0 0 sg13_lv_nmos w=1.50u l=0.13u ng=1 mm_ok=0
+itail_target 0 tail_gate 1.154u
+ftail_servo  tail_gate 0 vtail_drain -1
+ctail_servo  tail_gate 0 10f"

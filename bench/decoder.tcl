@@ -17,30 +17,11 @@ set wlen_off  3.5   ;# WLEN high for 2 ns, longer than a read's wordline pulse
 set check_off 1.3   ;# just before WLEN rises: every row must be off
 set check_on  3.3   ;# just before WLEN falls: the addressed row must be on
 set edge_ps   50    ;# about the edge of the macro's input latches
-set cells     16    ;# hardened cells on a row
-# Extracted port-net capacitance from the wire table beside this script.
-# The drawn core's row 15 carries the whole wire of a row, most of it inside
-# the cells. The extracted cell already brings its own part at typical
-# wiring, so each line gets the core's wire times the corner's wire param
-# less what the cells bring, and each storage node (wire - 1) times its own.
-set handle [open [file join [file dirname [info script]] wire_table.txt]]
-foreach line [split [read $handle] "\n"] {
-    if {[llength $line] == 3} {
-        set wire([lindex $line 0].[lindex $line 1]) [lindex $line 2]
-    }
-}
-close $handle
-foreach net {duiret_core.wl15 duiret_core.wlb15 duiret_cell.wl duiret_cell.wlb duiret_cell.q duiret_cell.qb} {
-    if {![info exists wire($net)]} { error "decoder.tcl: wire_table.txt has no $net" }
-}
 
-proc less_cells {core cell cells} {
-    return [format "{%.4ge-15*wire-%.4ge-15}" $core [expr {$cells * $cell}]]
-}
-
-proc added {cell cells} {
-    return [format "{(wire-1)*%.4ge-15}" [expr {$cells * $cell}]]
-}
+# Each line carries a row of the drawn core as make layout writes it: the
+# extracted cell taken once for each column, with the row's strap wire, every
+# capacitor on the corner's wire param.
+set row_load build/netlist/duiret_row.spice
 
 set text "Duiret row decoder: one row a decoded address\n"
 append text [banner decoder.sp "row decoder alone over the 16 addresses"]
@@ -62,19 +43,11 @@ set wlb {}
 for {set r 0} {$r < $rows} {incr r} { lappend wl wl$r; lappend wlb wlb$r }
 append text "\n* decoder\nxdec\n[wrap [concat a0 a1 a2 a3 wlen $wl $wlb vdd 0 row_decoder]]\n"
 
-# One hardened cell a row, multiplied by the cells of the row, with its
-# bitlines held at the precharge level and its state set.
-append text "\n* loads: the wire and the $cells hardened cells of a row\n"
+append text "\n* loads: a row of the drawn core on each wordline pair\n"
+append text ".include $row_load\n"
 set ic ""
 for {set r 0} {$r < $rows} {incr r} {
-    append text [format "xcell%-2d vdd vdd wl%-2d wlb%-2d q%-2d qb%-2d vdd 0 duiret_cell m=%d\n" \
-        $r $r $r $r $r $cells]
-    append text [format "cw_wl%-2d  wl%-2d  0 %s\n" $r $r \
-        [less_cells $wire(duiret_core.wl15) $wire(duiret_cell.wl) $cells]]
-    append text [format "cw_wlb%-2d wlb%-2d 0 %s\n" $r $r \
-        [less_cells $wire(duiret_core.wlb15) $wire(duiret_cell.wlb) $cells]]
-    append text [format "cw_q%-2d   q%-2d   0 %s\n" $r $r [added $wire(duiret_cell.q) $cells]]
-    append text [format "cw_qb%-2d  qb%-2d  0 %s\n" $r $r [added $wire(duiret_cell.qb) $cells]]
+    append text [format "xrow%-2d vdd vdd wl%-2d wlb%-2d q%-2d qb%-2d vdd 0 duiret_row\n" $r $r $r $r $r]
     append ic ".ic v(q$r)=0 v(qb$r)={vdd}\n"
 }
 append text $ic

@@ -2,10 +2,9 @@
 # ==============================================================================
 # setup_hold.tcl : least setup and hold of the macro inputs
 # ==============================================================================
-# Run from the project root: tclsh bench/setup_hold.tcl [jobs] [point ...]
+# Run from the project root: tclsh bench/setup_hold.tcl [jobs] [point|group|kind ...]
 
 set jobs   [expr {$argc > 0 ? [lindex $argv 0] : 2}]
-set chosen [lrange $argv 1 end]
 set work   [file join build setup_hold]
 set runs   [file join $work runs]
 if {[info exists env(SETUP_HOLD_RUNS)]} { set runs $env(SETUP_HOLD_RUNS) }
@@ -23,15 +22,33 @@ set points {
     ss_hot  ss_cold temp=125  "ss, 1.08 V, 125 C"
     ff_cold ff_hot  temp=-40  "ff, 1.32 V, -40 C"
 }
-if {![llength $chosen]} {
-    foreach {name - - -} $points { lappend chosen $name }
-}
 
 # Input groups moved together
 set data_pins {}
 for {set b 0} {$b < 16} {incr b} { lappend data_pins d$b }
 set groups [list address {a0 a1 a2 a3} data $data_pins we we ce ce]
 set group_titles {address "a0 to a3" data "d0 to d15" we we ce ce}
+
+# Searches chosen by point, group and kind, each all when none is named
+set chosen        {}
+set chosen_groups {}
+set chosen_kinds  {}
+foreach word [lrange $argv 1 end] {
+    if {[lsearch -exact $points $word] >= 0 && [lsearch -exact $points $word] % 4 == 0} {
+        lappend chosen $word
+    } elseif {[dict exists $groups $word]} {
+        lappend chosen_groups $word
+    } elseif {$word in {setup hold}} {
+        lappend chosen_kinds $word
+    } else {
+        error "setup_hold: unknown point, group or kind $word"
+    }
+}
+if {![llength $chosen]} {
+    foreach {name - - -} $points { lappend chosen $name }
+}
+if {![llength $chosen_groups]} { set chosen_groups [dict keys $groups] }
+if {![llength $chosen_kinds]} { set chosen_kinds {setup hold} }
 
 # Cycle, word and search ranges, in ns at the bench sources
 set period     6.0
@@ -135,10 +152,12 @@ proc deck_text {name pins kind value} {
 
     append text "\n* read bits and stored cells\nlet correct = 0\n"
     append text [read_check $cycles $period]
-    append text "let wrong = 0\n"
+    append text "let held = 0\n"
+    set ::checked(held) 0
     foreach cycle $cycles state [list $words $written $written] {
-        append text [cell_check wrong $state xdut.xarray 0 [expr {[lindex $cycle 3] + 0.9 * $period}]]
+        append text [cell_check held $state xdut.xarray 0 [expr {[lindex $cycle 3] + 0.9 * $period}]]
     }
+    append text "let wrong = $::checked(held) - held\n"
     append text "echo \"bits_correct = \$&correct\"\necho \"cells_wrong = \$&wrong\"\n"
     append text "set correct_count = \"\$&correct\"\nset wrong_count = \"\$&wrong\"\nsetplot \$main\n"
 
@@ -199,7 +218,6 @@ proc write_text {path text} {
 # ------------------------------------------------------------------------------
 # Each run has a deck and a configuration of its own, the project's
 # configuration with one bench added, so it runs on the [spice] options.
-file mkdir $work $runs
 set base [read_text $config]
 if {![regexp -line {^options = ".*"$} $base]} { error "setup_hold: no \[spice\] options line in $config" }
 
@@ -370,16 +388,32 @@ proc next_value {search} {
 set state {}
 set order {}
 foreach point $chosen {
-    if {[lsearch -exact $points $point] < 0 || [lsearch -exact $points $point] % 4} {
-        error "setup_hold: unknown point $point"
-    }
     foreach {group -} $groups {
-        foreach kind {setup hold} {
+        if {$group ni $chosen_groups} { continue }
+        foreach kind $chosen_kinds {
             lappend order [list $point $group $kind]
             dict set state [list $point $group $kind] [dict create steps {} busy 0 error ""]
         }
     }
 }
+
+# ------------------------------------------------------------------------------
+# Decks alone
+# ------------------------------------------------------------------------------
+# With SETUP_HOLD_DECKS set to a folder, the first deck of each chosen search
+# is written there and nothing runs, so a deck can be read or tested without
+# the macro simulation.
+if {[info exists env(SETUP_HOLD_DECKS)]} {
+    file mkdir $env(SETUP_HOLD_DECKS)
+    foreach search $order {
+        set value [next_value $search]
+        set name [run_name $search $value]
+        write_text [file join $env(SETUP_HOLD_DECKS) $name.sp] [lindex [run_deck $search $value] 0]
+        puts "deck $name.sp"
+    }
+    exit 0
+}
+file mkdir $work $runs
 
 # ------------------------------------------------------------------------------
 # Results file

@@ -338,3 +338,80 @@ fix.
        only a slip that turns every enable off in hold brings the cell under
        the model's strike, so the enable swap serves as the model fault.
      - README; fault enable_swap_model
+   * - 32
+     - On the extracted path, corner wiring was (wire - 1) times each port
+       net's total to ground: coupling stayed typical, the 274 internal
+       nets, storage nodes included, got nothing, and some WLB lines had
+       negative capacitance to ground at ff_hot. With every capacitor at
+       1.15, the ss_cold split of seed 5 fell from 183.3 to 174.5 mV (a run
+       of the timing benches on copies of commit 77e2a16).
+     - serious
+     - The path's netlist is written by ``make layout`` from ``signoff
+       extract`` with every capacitor times the wire param between its own
+       nets, and given to signoff by its ``netlist`` key. tools/qcrit.py
+       refuses such a netlist, since it scales its cells itself. See the
+       design faults record, entry 28.
+     - tests/test_wire.py (devices, and capacitors as ngspice reads them at
+       wire 0.85 and 1.15); rows write_time_ratio, clk_to_q, bitline_diff
+   * - 33
+     - The decoder bench put m=16 on duiret_cell, a subcircuit of the
+       project's own, and its WL adder was -9.1 fF at ff_hot.
+     - serious
+     - Each row is the extracted cell taken 16 times, by m on the kit's
+       devices and by 16 times each capacitor, every capacitor on the wire
+       param. See the design faults record, entry 29.
+     - tests/test_wire.py (row load against the extraction); row
+       decoder_rows; fault decoder_alias
+   * - 34
+     - The bitline bench read the checkerboard, its best word. Row 15
+       holding 0x0000 split 81.5 mV at ss_cold (seed 10, column 0) on the
+       wiring of finding 32.
+     - critical
+     - The bench reads 0x0000 and, after a write, 0xffff, and its figure is
+       the least over both words, the 16 columns and the 10 seeds. The sense
+       delay has two more stages. See the design faults record, entry 30. A
+       copy of the deck reading 0x5555 and 0xaaaa at ss_cold, seed 10, on the
+       landed circuit split at least 302.1 mV, against 174.2 mV for 0x0000 and
+       0xffff, so neither checkerboard is the worse word.
+     - row bitline_diff; tests/test_decks.py (least over both reads, word
+       and column of the least)
+   * - 35
+     - The sense latch's own input split was not reported. It was 54.9 mV
+       where the bitlines split 93.3 mV (0x0000 at ss_cold, seed 10, on
+       copies of commit 77e2a16).
+     - minor
+     - The bitline bench prints latch_diff_mv, sa less sab where SAE
+       reaches the tail threshold, least over both words and the columns.
+     - bench bitline; tests/test_decks.py
+   * - 36
+     - The access bench read only the checkerboard.
+     - minor
+     - It reads 0x0000 and 0xffff, each after a read of its inverse, so
+       every output moves in both, and gives the later of the two.
+     - row clk_to_q; tests/test_decks.py
+   * - 37
+     - The tail threshold came from a gate ramp and spread 0.470 to 0.488 V
+       over the seeds at ss_cold, against 0.4886 V for the probe alone in
+       DC, which moved the split by 3 to 5 mV.
+     - minor
+     - The probe's gate settles at the threshold on its own drain current
+       before the first read. See the design faults record, entry 31.
+     - bench bitline (tail_threshold_v 0.4886 V at all ten seeds at
+       ss_cold); tests/test_decks.py (a gate that has not settled gives no
+       figure)
+   * - 38
+     - ``make setup-hold`` counted held cells as wrong, so every step failed
+       and the README's setup and hold table could not be made again by the
+       documented command.
+     - serious
+     - The script counts the held cells and takes wrong as checked less
+       held. See the design faults record, entry 32.
+     - tests/test_setup_hold.py; one search at ss, 1.08 V, 125 C, a0 to a3
+       setup ("Duiret input setup and hold")
+   * - 39
+     - ``.ci/run`` stopped at ``pip install pytest`` on Debian 13 with its
+       own, externally managed python3 first on PATH.
+     - serious
+     - A virtual environment under build/, see the design faults record,
+       entry 33.
+     - clean-clone CI run with an empty HOME and Debian's root PATH

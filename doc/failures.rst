@@ -466,3 +466,100 @@ the other was about to read. The earlier clean-clone runs passed by timing
 alone. Fix: ``make layout`` and ``make picture`` give each KLayout run a
 temporary folder of its own through TMPDIR. Three ``make layout`` runs at
 once in three clones then all passed, and no such file was left in /tmp.
+
+28. Corner wiring on part of the extracted path
+===============================================
+
+The path benches added (wire - 1) times each port net's total extracted
+capacitance to ground. Coupling between two port nets (827.6 fF in
+duiret_path, 37.14 fF of it between WL15 and WLB15) therefore stayed at its
+typical value and moved its 15% to ground, the 274 internal nets, the
+storage nodes of row 15 and column 15 among them, got nothing, and WLB0 to
+WLB14 ended up with about -1 fF to ground at ff_hot. Fix: ``make layout``
+extracts duiret_path with ``signoff extract`` and writes a netlist with every
+capacitor at its extracted value times the wire param, between its own two
+nets, which signoff includes through the path's ``netlist`` key. The port
+loads of the path were removed. A pytest compares the written netlist with
+a fresh extraction device by device, and capacitor by capacitor as ngspice
+evaluates it at wire 0.85 and 1.15. tools/qcrit.py, which scales the
+capacitors of its own cells, refuses a netlist whose capacitors already
+follow the wire param.
+
+29. Decoder loads under m on a subcircuit
+=========================================
+
+The decoder bench loaded each row with ``duiret_cell m=16``, an m on a
+subcircuit of the project's own, which ngspice can drop without a word, and
+its wire adders went to -9.1 fF on WL at ff_hot. Sixteen repeated instances
+a row were tried first. At tt that deck had reached only 57.6 of its 64 ns
+after 6.5 CPU-minutes, against 49 s for the whole deck as landed, which
+would have added about an hour of CPU to every CI run with the decoder
+fault. A row of identical cells in one stored state behaves exactly as one
+cell with every element taken 16 times, so ``make layout`` now writes the
+row load from the extracted cell, with m=16 on each kit device (the kit's
+model multiplies it through, and m=16 drew 16.0 times one device's current
+in a check at tt) and every capacitor 16 times its value times the wire
+param. A drawn cell carries its own length of the WL and WLB straps, and 16
+of them come within 0.3% (WL) and 1.3% (WLB) of row 0 of the extracted core,
+so no strap wire is added. pytest compares the row load with a fresh
+extraction of the cell at two wire values.
+
+30. Bitline split on its worst word
+===================================
+
+The bitline bench read row 15 holding the checkerboard only. With 0x0000
+every column discharges the same side, and each high bitline sits beside
+its neighbour's falling one. On the critical path with every capacitor on
+the corner's wiring, ``signoff sim signoff/duiret.toml bitline --corner
+ss_cold`` with the reads of 0x0000 and 0xffff gave a least split of 81.5 mV
+(seed 10, column 0) and 82.3 mV (seed 7), under the row's 100 mV, and
+115.9 to 169.6 mV at the other eight seeds. The sense latch's own input
+split was 45.8 mV in the worst case. SAE fires a fixed delay after the read
+starts, and clock to data was 1.94 ns at ss_cold against its 5 ns limit, so
+the sense delay was lengthened. Three attempts were run on copies of the
+seed 7 and seed 10 decks at ss_cold, each adding long-channel stages to the
+sense delay:
+
+1. Two more stages: least split 174.2 mV (seed 10) and 185.8 mV (seed 7).
+2. Four more stages: 287.7 and 243.3 mV.
+3. Six more stages: 315.0 and 351.6 mV.
+
+Two stages were taken, the least that leaves margin, because every stage
+also lengthens the wordline pulse and the access. With them the ten seeds
+at ss_cold split 171.4 to 218.5 mV (``signoff sim`` of the bench at ss_cold,
+the tree that became the commit of this entry), and clock to data at
+ss_cold rose from 1.94 to 2.08 ns. A shield or twist between neighbouring
+pairs in the drawn core was not needed.
+
+31. Tail-threshold probe that moved with the seed
+=================================================
+
+The bitline bench read the tail threshold from a probe whose gate ramped
+over 10 ns, interpolated between time points where its exponential drain
+current crossed 1.154 uA. The time points follow the rest of the circuit,
+so the threshold spread from 0.470 to 0.488 V over the seeds at ss_cold,
+while the probe alone (``mm_ok=0``) gives 0.4886 V at every seed in DC. The
+probe's gate is now charged by a 1.154 uA source and discharged by a copy
+of its own drain current, so it settles at the threshold by about 5 ns and
+is read at 11.5 ns. It gives 0.4886 V at every seed at ss_cold, and the deck
+withholds its figures if the gate moves by 1 mV or more between 9.5 and
+11.5 ns.
+
+32. Setup and hold script that counted held cells as wrong
+==========================================================
+
+``make setup-hold`` failed every step after the pattern checks began to
+count the cells that hold: bench/setup_hold.tcl still started its count of
+wrong cells at 0 and added the held ones to it, so a correct run counted
+768 cells wrong. It now counts the held cells and takes the figure as the
+cells checked less that count, as the pattern deck does. A pytest types out
+one of its decks and runs its checks on ideal sources.
+
+33. CI on a fresh Debian machine
+================================
+
+On Debian 13 with its own python3 first on PATH, ``.ci/run`` stopped at
+``pip install pytest`` with "externally-managed-environment" (PEP 668).
+``.ci/run`` now makes a virtual environment under build/ for pytest, takes
+the klayout module from an interpreter of the machine that already has it,
+and puts the environment's bin first on PATH for make and signoff.

@@ -53,7 +53,10 @@ xwen2_p  wen    wen_m  vdd    vdd  sg13_lv_pmos w=16.0u l=0.13u ng=1   $ twice t
 * The stages are twice minimum length because the drawn wordline, with 79 fF
 * of wire, reaches mid-rail about 600 ps after clk at tt. With minimum-length
 * stages SAE fired as WL crossed mid-rail; the long stages add about 320 ps.
-* The count must stay even, and the last stage feeds xsae0_nb and xsae0_pb.
+* The last two stages were added because a row holding 0x0000 at ss_cold,
+* where every bitline pair sees its neighbour fall, split only 81 mV at
+* sense enable. The count must stay even, and the last stage feeds xsae0_nb
+* and xsae0_pb.
 xsd1_n   sd1    rd     vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
 xsd1_p   sd1    rd     vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
 xsd2_n   sd2    sd1    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
@@ -74,15 +77,19 @@ xsd9_n   sd9    sd8    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay s
 xsd9_p   sd9    sd8    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
 xsd10_n  sd10   sd9    vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
 xsd10_p  sd10   sd9    vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd11_n  sd11   sd10   vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd11_p  sd11   sd10   vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
+xsd12_n  sd12   sd11   vss    vss  sg13_lv_nmos w=0.15u l=0.26u ng=1   $ delay stage
+xsd12_p  sd12   sd11   vdd    vdd  sg13_lv_pmos w=0.30u l=0.26u ng=1   $ twice the NMOS
 
 * ------------------------------------------------------------------------------
 * Sense enable
 * ------------------------------------------------------------------------------
 * The undelayed rd input drops sae as soon as clk falls.
 xsae0_na sae_s0 rd     sae_x  vss  sg13_lv_nmos w=0.40u l=0.13u ng=1   $ stack of two
-xsae0_nb sae_x  sd10   vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1   $ stack of two, end of the sense delay
+xsae0_nb sae_x  sd12   vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1   $ stack of two, end of the sense delay
 xsae0_pa sae_s0 rd     vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ parallel pull-up
-xsae0_pb sae_s0 sd10   vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ parallel pull-up
+xsae0_pb sae_s0 sd12   vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1   $ parallel pull-up
 xsae1_n  sae_s1 sae_s0 vss    vss  sg13_lv_nmos w=0.50u l=0.13u ng=1   $ first of three tapered stages
 xsae1_p  sae_s1 sae_s0 vdd    vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1   $ twice the NMOS
 xsae2_n  sae_s2 sae_s1 vss    vss  sg13_lv_nmos w=1.50u l=0.13u ng=1   $ fanout three

@@ -85,34 +85,44 @@ def step(time, low, high, edge=0.02):
 
 
 # ==============================================================================
-# access.sp: the last output edge after the clock
+# access.sp: the last output edge after the clock, over two reads
 # ==============================================================================
 
-CLOCK = {"xfix.clk": step(32.05, 0, VDD, 0.1)}
+# Reads of 0x0000 and 0xffff with their clock edges at 12 and 32 ns, every
+# output falling in the first and rising in the second
+CLOCK = {"xfix.clk": pwl([(0, 0), (12.0, 0), (12.1, VDD), (17.0, VDD),
+                          (17.1, 0), (32.0, 0), (32.1, VDD)])}
 
 
-def output_edges(times):
-    return {f"q{bit}": step(time, 0, VDD) for bit, time in enumerate(times)}
+def output_edges(falls, rises):
+    return {f"q{bit}": pwl([(0, VDD), (fall - 0.01, VDD), (fall + 0.01, 0),
+                            (rise - 0.01, 0), (rise + 0.01, VDD)])
+            for bit, (fall, rise) in enumerate(zip(falls, rises))}
 
 
-@pytest.mark.parametrize("slowest", [0, 15])
-def test_access_last_edge(tmp_path, slowest):
-    times = [32.3 + 0.01 * bit for bit in range(16)]
-    times[slowest] = 33.4
-    _, figures = run_deck(tmp_path, "access.sp", CLOCK | output_edges(times))
-    assert figures["clk_to_q_ns"] == pytest.approx(1.35, abs=0.005)
+@pytest.mark.parametrize("read, slowest", [(0, 0), (0, 15), (1, 0), (1, 15)])
+def test_access_last_edge(tmp_path, read, slowest):
+    falls = [12.3 + 0.01 * bit for bit in range(16)]
+    rises = [32.4 + 0.01 * bit for bit in range(16)]
+    (falls, rises)[read][slowest] = (13.4, 33.45)[read]
+    _, figures = run_deck(tmp_path, "access.sp",
+                          CLOCK | output_edges(falls, rises))
+    assert figures["clk_to_q_ns"] == pytest.approx((1.35, 1.40)[read],
+                                                   abs=0.005)
 
 
-def test_access_output_missing(tmp_path):
-    waves = CLOCK | output_edges([32.5] * 16)
-    waves["q9"] = "dc 0"
+@pytest.mark.parametrize("read", [0, 1])
+def test_access_output_missing(tmp_path, read):
+    # q9 never falls, or falls and never rises again
+    waves = CLOCK | output_edges([12.5] * 16, [32.5] * 16)
+    waves["q9"] = (f"dc {VDD}", pwl([(0, VDD), (12.49, VDD), (12.51, 0)]))[read]
     output, figures = run_deck(tmp_path, "access.sp", waves)
     assert "clk_to_q_ns" not in figures
     assert "no figure" in output
 
 
 def test_access_cell_moved(tmp_path):
-    waves = CLOCK | output_edges([32.5] * 16)
+    waves = CLOCK | output_edges([12.5] * 16, [32.5] * 16)
     node = "xfix.xcore.q_r3_c15"
     start = initial_levels((ROOT / "bench" / "access.sp").read_text())[node]
     waves[node] = step(5.0, start, VDD - start)
@@ -125,32 +135,47 @@ def test_access_cell_moved(tmp_path):
 # bitline.sp: the least split where SAE reaches the tail threshold
 # ==============================================================================
 
-# The probe draws 10 uA per volt of gate, so its 1.154 uA threshold lies at
-# 0.1154 V, which SAE ramping 0 to 1.2 V over 12.5 to 12.7 ns reaches at
-# 12.519 ns. The gate ramp starts at 1 ns, where the deck's measure starts.
-PROBE = ["gprobe node_tail 0 tail_gate 0 1e-5"]
-RAMPS = {"tail_gate": pwl([(0, 0), (1, 0), (11, VDD)]),
-         "xfix.sae": pwl([(0, 0), (12.5, 0), (12.7, VDD)])}
+# The probe's gate settles at its threshold well before the first read, and
+# SAE, ramping 0 to 1.2 V over 0.2 ns from 0.5 ns after each read's clock
+# edge, reaches it 19 ns later: at 12.519 ns for the read of 0x0000 and at
+# 32.519 ns for the read of 0xffff.
+THRESHOLD = 0.1154
+RAMPS = {"tail_gate": f"dc {THRESHOLD}",
+         "xfix.sae": pwl([(0, 0), (12.5, 0), (12.7, VDD), (17, VDD),
+                          (17.1, 0), (32.5, 0), (32.7, VDD)])}
+SENSE = (12.519, 32.519)
+WORDS = (0x0000, 0xFFFF)
 
 
-def splits(values):
+def falling(read, split):
+    """A line that leaves vdd in the given read, split mV below it at SENSE."""
+    start, at = SENSE[read] - 0.519, SENSE[read]
+    return [(start, VDD), (at, VDD - split / 1e3),
+            (at + 2, VDD - 2 * split / 1e3), (start + 5, VDD)]
+
+
+def splits(first, second=None, latch=0.6):
+    """Both reads, each column split by its value in mV at the bitlines and
+    by latch times that at the latch inputs; the low side follows the word."""
+    second = first if second is None else second
     waves = {}
-    for column, split in enumerate(values):
-        high, low = f"xfix.bl{column}", f"xfix.blb{column}"
-        if column % 2:
-            high, low = low, high
-        waves[high] = f"dc {VDD}"
-        waves[low] = pwl([(0, VDD), (12.519, VDD - split / 1e3),
-                          (14.5, VDD - 2 * split / 1e3)])
+    for column in range(16):
+        prefix = f"xfix.xperiphery.xsense{column}"
+        for pair in ((f"xfix.bl{column}", f"xfix.blb{column}"),
+                     (f"{prefix}.sa", f"{prefix}.sab")):
+            scale = 1 if pair[0].startswith("xfix.bl") else latch
+            points = {pair[0]: [(0, VDD)], pair[1]: [(0, VDD)]}
+            for read, values in enumerate((first, second)):
+                bit = WORDS[read] >> column & 1
+                low = pair[1] if bit else pair[0]
+                points[low] += falling(read, scale * values[column])
+            for line, wave in points.items():
+                waves[line] = pwl(wave)
     return waves
 
 
 def probe_run(folder, waves, edit=None):
-    elements = [line.replace("node_tail", next(
-        f"node{index}" for index, (kind, name) in enumerate(saved_vectors(
-            control_block((ROOT / "bench" / "bitline.sp").read_text())))
-        if name == "vtail_drain")) for line in PROBE]
-    return run_deck(folder, "bitline.sp", waves, elements, edit)
+    return run_deck(folder, "bitline.sp", waves, edit=edit)
 
 
 def missing_node(pattern):
@@ -163,27 +188,51 @@ def missing_node(pattern):
     return edit
 
 
-@pytest.mark.parametrize("least", [0, 15])
-def test_bitline_least_split(tmp_path, least):
-    values = [300 + 10 * column for column in range(16)]
-    values[least] = 140
-    output, figures = probe_run(tmp_path, RAMPS | splits(values))
-    assert figures["tail_threshold_v"] == pytest.approx(0.1154, abs=0.002)
+@pytest.mark.parametrize("read, least", [(0, 0), (0, 15), (1, 0), (1, 15)])
+def test_bitline_least_split(tmp_path, read, least):
+    values = ([300 + 10 * column for column in range(16)],
+              [310 + 10 * column for column in range(16)])
+    values[read][least] = 140
+    output, figures = probe_run(tmp_path, RAMPS | splits(*values))
+    assert figures["tail_threshold_v"] == pytest.approx(THRESHOLD, abs=1e-4)
     assert figures["diff_mv"] == pytest.approx(140, abs=1.5)
+    assert figures["diff_word"] == WORDS[read]
+    assert figures["diff_column"] == least
+    assert figures["latch_diff_mv"] == pytest.approx(0.6 * 140, abs=1.5)
 
 
-def test_bitline_wrong_direction(tmp_path):
-    values = [300] * 16
-    values[6] = -50
-    _, figures = probe_run(tmp_path, RAMPS | splits(values))
+def test_bitline_least_latch_split(tmp_path):
+    # the latch inputs count on their own: a small latch split in a column
+    # whose bitlines split well
+    output, figures = probe_run(tmp_path, RAMPS | splits([300] * 16,
+                                                        latch=0.2))
+    assert figures["diff_mv"] == pytest.approx(300, abs=3)
+    assert figures["latch_diff_mv"] == pytest.approx(60, abs=1.5)
+
+
+@pytest.mark.parametrize("read", [0, 1])
+def test_bitline_wrong_direction(tmp_path, read):
+    values = ([300] * 16, [300] * 16)
+    values[read][6] = -50
+    _, figures = probe_run(tmp_path, RAMPS | splits(*values))
     assert figures["diff_mv"] == pytest.approx(-50, abs=1.5)
+    assert figures["diff_column"] == 6
 
 
 def test_bitline_sense_never_fires(tmp_path):
     waves = RAMPS | splits([300] * 16)
-    waves["xfix.sae"] = "dc 0"
+    waves["xfix.sae"] = pwl([(0, 0), (12.5, 0), (12.7, VDD), (17, VDD),
+                             (17.1, 0)])
     _, figures = probe_run(tmp_path, waves)
     assert "diff_mv" not in figures
+
+
+def test_bitline_probe_not_settled(tmp_path):
+    waves = RAMPS | splits([300] * 16)
+    waves["tail_gate"] = pwl([(0, 0), (9.0, 0.1), (12.0, THRESHOLD)])
+    output, figures = probe_run(tmp_path, waves)
+    assert "diff_mv" not in figures
+    assert "no figure" in output
 
 
 # ==============================================================================
@@ -329,11 +378,8 @@ def spike(time, level, base, width=0.1):
 def test_bitline_peak(tmp_path, column):
     # the larger of two lifts counts, in the first or the last column
     waves = RAMPS | splits([300] * 16)
-    high = f"xfix.bl{column}" if column % 2 == 0 else f"xfix.blb{column}"
-    waves[high] = spike(13.0, VDD + 0.05, VDD)
-    other = 15 - column
-    other = f"xfix.bl{other}" if other % 2 == 0 else f"xfix.blb{other}"
-    waves[other] = spike(14.0, VDD + 0.02, VDD)
+    waves[f"xfix.blb{column}"] = spike(13.0, VDD + 0.05, VDD)
+    waves[f"xfix.bl{15 - column}"] = spike(34.0, VDD + 0.02, VDD)
     _, figures = probe_run(tmp_path, waves)
     assert figures["bitline_peak_mv"] == pytest.approx(50, abs=1)
 

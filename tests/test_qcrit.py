@@ -252,6 +252,23 @@ def test_capacitor_garbled():
         qcrit.scale_capacitors("cw0 a\n", 0.85)
 
 
+def test_capacitor_already_wired():
+    with pytest.raises(qcrit.QcritError, match="already on the wire param"):
+        qcrit.scale_capacitors("cw0 a b 2e-16\ncw1 a b {2e-16*wire}\n", 1.15)
+
+
+def test_wired_netlist_refused(tmp_path):
+    netlist = tmp_path / "load.spice"
+    netlist.write_text("cload q 0 {2e-15*wire}\n")
+    process, figures = run_tool(
+        tmp_path / "run", "search", "--fixture",
+        str(CASES / "weak_latch.spice"), "--header", str(IDEAL_HEADER),
+        "--netlist", str(netlist), wire=("--wire", "1.15"))
+    assert process.returncode != 0
+    assert figures == {}
+    assert "already on the wire param" in process.stderr
+
+
 def test_wire_scale_missing(tmp_path):
     process, figures = run_tool(tmp_path, "search", "--fixture",
                                 str(CASES / "weak_latch.spice"), "--header",

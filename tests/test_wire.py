@@ -36,7 +36,7 @@ def port_caps(path):
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def extraction(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     blocks = list(table())
     for block in blocks:
@@ -46,7 +46,13 @@ def extracted(tmp_path_factory):
         ["signoff", "extract", "signoff/layout.toml", *blocks, "--to",
          str(folder)], cwd=ROOT, capture_output=True, text=True)
     assert process.returncode == 0, process.stdout + process.stderr
-    return {block: port_caps(folder / f"{block}.spice") for block in blocks}
+    return folder
+
+
+@pytest.fixture(scope="module")
+def extracted(extraction):
+    return {block: port_caps(extraction / f"{block}.spice")
+            for block in table()}
 
 
 def test_table_blocks():
@@ -79,8 +85,115 @@ def test_loads_follow_table():
                          line)
         if match:
             found[block][match.group(1)] = float(match.group(2)) * 1e15
-    assert set(found) == set(typed)
-    for block, nets in typed.items():
-        assert set(found[block]) == set(nets)
+    # the critical path's own capacitors follow the wire param
+    assert set(found) == set(typed) - {"duiret_path"}
+    for block, nets in found.items():
+        assert set(nets) == set(typed[block])
         for net, value in nets.items():
-            assert found[block][net] == pytest.approx(value, rel=1e-3)
+            assert value == pytest.approx(typed[block][net], rel=1e-3)
+
+
+# ==============================================================================
+# Critical path netlist on the corner's wiring
+# ==============================================================================
+
+WIRED = ROOT / "build" / "netlist" / "duiret_path.spice"
+ROW = ROOT / "build" / "netlist" / "duiret_row.spice"
+
+
+def elements(path):
+    """Devices as their whole lines, capacitors as their nets and value
+    text, both by instance name."""
+    devices, capacitors = {}, {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        name = words[0].lower()
+        if name.startswith("x"):
+            devices[name] = " ".join(words)
+        elif name.startswith("c"):
+            assert len(words) == 4, line
+            capacitors[name] = (words[1], words[2], words[3])
+        else:
+            raise AssertionError(f"{path}: line not read: {line}")
+    return devices, capacitors
+
+
+def ngspice_capacitances(netlist, wire, folder):
+    """Every capacitor of the netlist as ngspice evaluates it at the given
+    wire param, with the kit's devices stubbed out."""
+    name, ports = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", netlist.read_text(),
+                            re.M).groups()
+    ports = ports.split()
+    stubs = [f".subckt {model} d g s b w=1 l=1 ad=0 pd=0 as=0 ps=0 "
+             f"pre_layout=0 m=1\n.ends" for model in ("sg13_lv_nmos",
+                                                      "sg13_lv_pmos")]
+    deck = folder / f"wire_{wire}.sp"
+    deck.write_text("\n".join(
+        ["* capacitors at one wire param", f".param wire={wire}", *stubs,
+         f".include {netlist}",
+         "x1 " + " ".join(port if port != "vss" else "0" for port in ports)
+         + f" {name}",
+         ".control", "show c : capacitance", ".endc", ".end", ""]))
+    process = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                             capture_output=True, text=True, timeout=120)
+    values = {}
+    names = []
+    for line in process.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["device"]:
+            names = [word.split(".")[-1] for word in words[1:]]
+        elif words[:1] == ["capacitance"]:
+            values.update(zip(names, map(float, words[1:])))
+    return values
+
+
+def test_wired_devices(extraction):
+    fresh, _ = elements(extraction / "duiret_path.spice")
+    written, _ = elements(WIRED)
+    assert len(fresh) > 1000
+    assert written == fresh
+
+
+@pytest.mark.parametrize("wire", [0.85, 1.15])
+def test_wired_capacitors(extraction, tmp_path, wire):
+    # each capacitor between its own two nets, its extracted value times wire
+    _, fresh = elements(extraction / "duiret_path.spice")
+    _, written = elements(WIRED)
+    assert set(written) == set(fresh)
+    assert all(written[name][:2] == fresh[name][:2] for name in fresh)
+    values = ngspice_capacitances(WIRED, wire, tmp_path)
+    assert set(values) == set(fresh)
+    wrong = {name: (values[name], float(fresh[name][2]) * wire)
+             for name in fresh
+             if values[name] != pytest.approx(float(fresh[name][2]) * wire,
+                                              rel=1e-6)}
+    assert not wrong
+    assert min(values.values()) > 0
+
+
+# ==============================================================================
+# Row load of the decoder bench
+# ==============================================================================
+
+def test_row_devices(extraction):
+    # every device of the drawn cell, taken 16 times by the kit's m
+    fresh, _ = elements(extraction / "duiret_cell.spice")
+    written, _ = elements(ROW)
+    assert len(fresh) == 14
+    assert written == {name: f"{line} m=16" for name, line in fresh.items()}
+
+
+@pytest.mark.parametrize("wire", [0.85, 1.15])
+def test_row_capacitors(extraction, tmp_path, wire):
+    _, fresh = elements(extraction / "duiret_cell.spice")
+    _, written = elements(ROW)
+    assert set(written) == set(fresh)
+    assert all(written[name][:2] == fresh[name][:2] for name in fresh)
+    values = ngspice_capacitances(ROW, wire, tmp_path)
+    assert set(values) == set(fresh)
+    wrong = {name: values[name] for name in fresh
+             if values[name] != pytest.approx(
+                 16 * float(fresh[name][2]) * wire, rel=1e-5)}
+    assert not wrong

@@ -277,6 +277,10 @@ def scale_capacitors(text, factor):
         match = re.match(r"(\s*c\S*\s+\S+\s+\S+\s+)(\S+)(.*)$", line, re.I)
         if match:
             head, value, tail = match.groups()
+            # A netlist written for the corner's wiring would be scaled twice
+            if re.search(r"\bwire\b", value, re.I):
+                raise QcritError("capacitor already on the wire param: "
+                                 f"{line.strip()!r}")
             if value.startswith("{") and value.endswith("}"):
                 value = f"{{({value[1:-1]})*{factor:.6g}}}"
             else:
