@@ -127,3 +127,87 @@ Every figure meets its limit at both points. The sense enable comes from an
 inverter chain, so it does not track the wiring, but the split stays above
 460 mV at both points. The least split over the corners is at ss_cold, where
 slow devices meet slow wiring, so no replica timing was added.
+
+5. Timing benches on the present path
+=====================================
+
+The write, access and bitline benches were run again at all five points on
+the tree of the commit that added this section, with every capacitor of the
+critical path on the corner's wiring, the bitline and access benches
+reading 0x0000 and 0xffff, and the sense delay two stages longer. The
+address bench, which simulates the schematic macro and so the new sense
+delay, was run again at the three crossings of section 1. Each is one run
+without mismatch, by ``signoff sim signoff/duiret.toml write access bitline
+address --corner C --at SETTING --samples 0`` (address at the first three
+points only). The access runs were repeated after their deck took its final
+form, and those runs are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_cold
+     - ff_low
+     - ff_cold_wire_slow
+     - ss_hot_wire_fast
+   * - Write time ratio
+     - at most 1.3
+     - 1.216
+     - 1.235
+     - 1.249
+     - 1.228
+     - 1.226
+   * - Clock to valid data
+     - at most 5 ns
+     - 2.220 ns
+     - 0.922 ns
+     - 1.460 ns
+     - 0.926 ns
+     - 2.209 ns
+   * - Least bitline split, words 0x0000 and 0xffff
+     - at least 100 mV
+     - 360.5 mV
+     - 699.5 mV
+     - 586.4 mV
+     - 499.2 mV
+     - 518.8 mV
+   * - Latch input split where the bitlines split least
+     - reported
+     - 260.4 mV
+     - 435.8 mV
+     - 366.8 mV
+     - 365.4 mV
+     - 328.5 mV
+   * - Largest array or column device voltage
+     - reported
+     - 1.294 V
+     - 1.606 V
+     - 1.277 V
+     - 1.606 V
+     - 1.291 V
+   * - Address bench, bits correct of 80
+     - 80
+     - 80
+     - 80
+     - 80
+     - not run
+     - not run
+   * - Address bench at 0.9 V, bits correct of 80
+     - 80 at tt (stretch)
+     - 40
+     - 80
+     - 80 (at 1.08 V)
+     - not run
+     - not run
+
+Every limit is met at the five points. The least split is in column 15 at
+each point, on the word 0xffff. The address bench at 0.9 V, which the
+stretch row judges at tt alone, read only 40 of 80 bits at ss_hot, 0.18 V
+below the access range. A copy of that run with the sense delay's two new
+stages removed read 80 bits, so the longer sense delay costs the reads at
+that point. The case is listed in ``signoff/pending`` under
+crossing_read_0v9_ss_hot. The largest device voltage, 1.606 V at ff_cold
+with either wiring, is above the 1.541 V of ff_hot and is covered by the
+device_voltage entry of ``signoff/pending``.
