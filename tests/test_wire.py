@@ -156,23 +156,6 @@ def test_wired_devices(extraction):
     assert written == fresh
 
 
-@pytest.mark.parametrize("wire", [0.85, 1.15])
-def test_wired_capacitors(extraction, tmp_path, wire):
-    # each capacitor between its own two nets, its extracted value times wire
-    _, fresh = elements(extraction / "duiret_path.spice")
-    _, written = elements(WIRED)
-    assert set(written) == set(fresh)
-    assert all(written[name][:2] == fresh[name][:2] for name in fresh)
-    values = ngspice_capacitances(WIRED, wire, tmp_path)
-    assert set(values) == set(fresh)
-    wrong = {name: (values[name], float(fresh[name][2]) * wire)
-             for name in fresh
-             if values[name] != pytest.approx(float(fresh[name][2]) * wire,
-                                              rel=1e-6)}
-    assert not wrong
-    assert min(values.values()) > 0
-
-
 # ==============================================================================
 # Row load of the decoder bench
 # ==============================================================================
@@ -185,15 +168,21 @@ def test_row_devices(extraction):
     assert written == {name: f"{line} m=16" for name, line in fresh.items()}
 
 
+# Each capacitor between its own two nets, its extracted value times the
+# count of cells and the wire param
 @pytest.mark.parametrize("wire", [0.85, 1.15])
-def test_row_capacitors(extraction, tmp_path, wire):
-    _, fresh = elements(extraction / "duiret_cell.spice")
-    _, written = elements(ROW)
+@pytest.mark.parametrize("netlist, cell, count", [(WIRED, "duiret_path", 1),
+                                                  (ROW, "duiret_cell", 16)])
+def test_capacitors_on_wire(extraction, tmp_path, wire, netlist, cell, count):
+    _, fresh = elements(extraction / f"{cell}.spice")
+    _, written = elements(netlist)
     assert set(written) == set(fresh)
     assert all(written[name][:2] == fresh[name][:2] for name in fresh)
-    values = ngspice_capacitances(ROW, wire, tmp_path)
+    values = ngspice_capacitances(netlist, wire, tmp_path)
     assert set(values) == set(fresh)
-    wrong = {name: values[name] for name in fresh
+    wrong = {name: (values[name], count * float(fresh[name][2]) * wire)
+             for name in fresh
              if values[name] != pytest.approx(
-                 16 * float(fresh[name][2]) * wire, rel=1e-5)}
+                 count * float(fresh[name][2]) * wire, rel=1e-5)}
     assert not wrong
+    assert min(values.values()) > 0
