@@ -21,8 +21,9 @@ retention row and the 0.9 V of the address stretch row, so those two
 figures there are taken at 1.08 V.
 
 These three points were run before the wire capacitances followed the
-corner's wire param, so they carry typical wiring, and they were not rerun
-since. Section 4 sets devices against wiring on the present tree.
+corner's wire param, so they carry typical wiring. Section 4 sets devices
+against wiring, and section 5 gives the timing benches again on the path
+as it now stands.
 
 2. Results
 ==========
@@ -132,7 +133,7 @@ slow devices meet slow wiring, so no replica timing was added.
 =====================================
 
 The write, access and bitline benches were run again at all five points on
-the tree of the commit that added this section, with every capacitor of the
+the circuit of commit e2d1191, with every capacitor of the
 critical path on the corner's wiring, the bitline and access benches
 reading 0x0000 and 0xffff, and the sense delay two stages longer. The
 address bench, which simulates the schematic macro and so the new sense

@@ -421,7 +421,7 @@ xpd_sab and xpu_sab. No attempt was landed.
 The dip is the coupling of the drawn WL and WLB straps, which run side by
 side across each row. A shield or a wider space between them, or WLB on
 another metal layer, is a layout change, with the wire table, LVS and every
-timing figure to redo, and is left to a later issue. The latch kicks need
+timing figure to redo, and was left for later. The latch kicks need
 their devices matched in coupling (the PMOS and NMOS enables of the output
 latch, the overlap of the sense latch's devices), which the two attempts
 above did not reach. The row stays in ``signoff/pending`` with its best
@@ -526,9 +526,11 @@ sense delay:
 
 Two stages were taken, the least that leaves margin, because every stage
 also lengthens the wordline pulse and the access. With them the ten seeds
-at ss_cold split 171.4 to 218.5 mV (``signoff sim`` of the bench at ss_cold,
-the tree that became the commit of this entry), and clock to data at
-ss_cold rose from 1.94 to 2.08 ns. A shield or twist between neighbouring
+at ss_cold split 171.4 to 218.5 mV (``signoff sim`` of the bench at ss_cold
+on the circuit of commit e2d1191, and the same in the CI run of commit
+c0728e1), and clock to data at ss_cold rose from 1.94 to 2.08 ns. Below the
+access range, at ss, 0.9 V and 125 C, the longer delay costs reads, as the
+crossings record gives in its section 5. A shield or twist between neighbouring
 pairs in the drawn core was not needed.
 
 31. Tail-threshold probe that moved with the seed
@@ -563,3 +565,18 @@ On Debian 13 with its own python3 first on PATH, ``.ci/run`` stopped at
 ``.ci/run`` now makes a virtual environment under build/ for pytest, takes
 the klayout module from an interpreter of the machine that already has it,
 and puts the environment's bin first on PATH for make and signoff.
+
+34. Output latch node kicked below ground after a write
+=======================================================
+
+With a write between its two reads, the bitline bench gave a largest device
+voltage of 1.541 V at ff_hot without mismatch, up from 1.485 V, across the
+output latch's xinn_en in every column. The waveforms of column 3, written
+from a copy of that run, show the cause. During a write the sense
+amplifier's isolation devices are on, so its outputs follow the written
+bitlines, and when the precharge restores them after the clock falls, outb
+rises and inb_n falls. With OLE low, the node nin between xinn_en and
+xinn_in floats, and the falling gate of xinn_in kicks it to -0.22 V while
+x_b holds vdd for a stored 0. The WL15 dip of entry 25 now sets 1.515 V
+across the access devices. The latch was not changed, and the item stays
+in ``signoff/pending`` under device_voltage with the new figure.

@@ -85,6 +85,16 @@ Every point has at least 0.24 ns of setup margin (ss at 125 C the least)
 and 0.33 ns of hold margin. The least clock to data is 0.817 ns, at ff,
 1.32 V and -40 C, and the greatest 2.327 ns, at ss, 1.08 V and 125 C.
 
+The sense delay has since gained two stages (design faults record, entry
+30). That moves clock to data, but neither the input latches nor the
+decoder changed. On the present circuit one search was run again, a0 to a3
+setup at ss, 1.08 V and 125 C (`tclsh bench/setup_hold.tcl 1 ss_hot address
+setup`, four steps on the circuit of commit e2d1191). It gave a least setup of
+0.260 ns at the pins, as the table does, with clock to data of 2.143 to
+2.207 ns. The present record "Duiret input setup and hold" holds that
+search alone, and the rest of the table waits for a whole run, which
+`signoff/pending` lists.
+
 Retention is entered and left with CLK and CE held low. The supply may then
 move between its access level and 0.8 V at no more than 4 mV/ns. The
 pattern bench lowers it at that rate, holds 0.8 V for 100 ns and raises it
@@ -92,23 +102,38 @@ again before its final reads.
 
 ## 3. Results
 
-The figures below come from the clean-clone CI run of commit fcd8de0
-(`bash .ci/run` on 8 cores, with `signoff run signoff/duiret.toml`), which
-ended SIGNOFF OPEN: every row built is met at every corner, and only the
-five self-test rows, not built yet, are open. `signoff run
-signoff/layout.toml` ended SIGNOFF PASS in the same run. Every wire
+The figures below come from the clean-clone CI run of commit c0728e1
+(`bash .ci/run` on 8 cores with an empty HOME and Debian's root PATH, with
+`signoff run signoff/duiret.toml`), which ended SIGNOFF OPEN: every row
+built is met at every corner, and only the five self-test rows, not built
+yet, are open. `signoff run signoff/layout.toml` ended SIGNOFF PASS in the
+same run. Every wire
 capacitance follows the corner's wire param (1.15 at ss_cold, 0.85 at
 ff_hot, 1.00 elsewhere). The source column says what was simulated:
 
 - extracted: the drawn cells (and for the strike the drawn core) from
   Magic, with every capacitor scaled by the wire param;
 - path: the schematic periphery with the extracted critical path
-  (`duiret_path`), whose port nets get (wire - 1) times their extracted
-  capacitance;
+  (`duiret_path`), every capacitor of which, coupling included, is its
+  extracted value times the wire param between its own two nets;
 - schematic: the schematic macro, its array with estimated wire loads
   scaled by the wire param;
 - model: the real-number strike model, fitted to extracted-cell runs at the
   same corner.
+
+The wire param reaches the capacitances as follows.
+
+| Where | What follows the wire param |
+|---|---|
+| critical path (`duiret_path`) | every extracted capacitor, in the netlist that `make layout` writes to `build/netlist` |
+| Qcrit, strike, inversion and model benches | every extracted capacitor of the cells and core, scaled by `tools/qcrit.py` |
+| decoder bench | every capacitor of its row load, the extracted cell taken 16 times |
+| schematic periphery, row decoder and array | their estimated wire loads |
+| leakage bench | (wire - 1) times each port net's extracted total, to ground, so coupling stays typical in this DC figure |
+
+The read-current rows of `signoff/layout.toml`, which are DC figures, and
+the check of the critical path against the whole core in section 6, whose
+core gets (wire - 1) times its port nets' totals, keep typical wiring.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -117,18 +142,19 @@ ff_hot, 1.00 elsewhere). The source column says what was simulated:
 | Hardened Qcrit at 1.08 V, fC (plain cell) | | 6.487 (3.523) | 6.686 (3.718) | 6.314 (3.326) | 6.487 (3.523) | 6.530 (3.511) | extracted |
 | Strike of 1.26 times the plain Qcrit: plain cells flipped | at least 1 | 4 | 4 | 4 | 4 | 4 | extracted |
 | Same strike: hardened cells flipped | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| Write time ratio | at most 1.3 | 1.219 | 1.200 | 1.270 | 1.217 | 1.236 | path |
-| Clock to valid q, ns | at most 5 | 1.283 | 1.941 | 1.000 | 1.547 | 1.672 | path |
-| Bitline split at sense enable, 10 seeds, least to greatest, mV | at least 100 | 413.8 to 542.4 | 183.0 to 294.1 | 679.1 to 777.7 | 275.9 to 391.8 | 391.6 to 514.4 | path |
+| Write time ratio | at most 1.3 | 1.220 | 1.203 | 1.273 | 1.217 | 1.237 | path |
+| Clock to valid q, reads of 0x0000 and 0xffff, ns | at most 5 | 1.389 | 2.081 | 1.092 | 1.667 | 1.811 | path |
+| Bitline split at sense enable, words 0x0000 and 0xffff, 10 seeds, least to greatest, mV | at least 100 | 394.4 to 459.7 | 171.4 to 218.5 | 659.4 to 727.8 | 249.7 to 301.5 | 378.4 to 442.6 | path |
+| Sense latch input split at sense enable, 10 seeds, mV | reported | 283.0 to 313.4 | 114.6 to 141.1 | 453.1 to 472.8 | 179.8 to 208.6 | 265.6 to 289.0 | path |
 | Pattern, bits correct | at least 512 | 512 | 512 | 512 | 512 | 512 | schematic |
 | Pattern, cells off their bit | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | Address, bits correct at 0.5 ns setup and 0.3 ns hold | at least 80 | 80 | 80 | 80 | 80 | 80 | schematic |
-| Row decoder, lines at the wrong level | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic decoder, extracted cells as load |
+| Row decoder, lines at the wrong level | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic decoder, rows of the extracted cell as load |
 | Model Qcrit error at 10 ps, % | at most 10 | 0.175 | 0.238 | 0.122 | 0.112 | 0.073 | model |
 | Model strike of 1.6 times the plain Qcrit: plain bits flipped | at least 1 | 4 | 4 | 4 | 4 | 4 | model |
 | Model, same strike: hardened bits flipped | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
-| Largest device voltage, 10 seeds, V | reported | 1.345 to 1.366 | 1.211 to 1.227 | 1.473 to 1.500 | 1.217 to 1.236 | 1.217 to 1.237 | path |
-| Bitline peak above vdd, 10 seeds, mV | reported | 20.8 to 28.5 | 35.2 to 45.7 | 19.9 to 21.3 | 32.4 to 45.0 | 15.6 to 16.6 | path |
+| Largest device voltage, 10 seeds, V | reported | 1.454 to 1.459 | 1.318 to 1.336 | 1.544 to 1.553 | 1.335 to 1.340 | 1.283 to 1.299 | path |
+| Bitline peak above vdd, 10 seeds, mV | reported | 25.1 to 27.1 | 31.3 to 33.4 | 21.5 to 23.8 | 30.4 to 32.1 | 20.3 to 21.1 | path |
 
 The rows judged at one corner only follow.
 
@@ -137,7 +163,7 @@ The rows judged at one corner only follow.
 | Hold leakage a bit at 0.8 V, hardened over plain | at most 1.8 | 1.345 | ff_hot | extracted cells, schematic precharge |
 | The same, the cells alone (ratio_cells) | reported | 1.715 | ff_hot | extracted cells |
 | Hold leakage ratio at 1.32 V | reported | 1.313 | ff_hot | extracted cells, schematic precharge |
-| Supply current at 50 MHz, uA | at most 170 | 110.8 | tt | schematic |
+| Supply current at 50 MHz, uA | at most 170 | 111.0 | tt | schematic |
 | Pattern at the typical corner (pattern_tt) | at least 512 | 512 | tt | schematic |
 | Five words at 0.9 V, stretch | at least 80 | 80 | tt | schematic |
 | Supply below which Qcrit rises with temperature | reported | 1.32 V, a bound | tt | extracted |
@@ -154,13 +180,18 @@ Notes on these figures:
   lies in it, and 1.32 V is printed as a bound, not a crossing.
 - The stretch row of a Qcrit ratio of 2 is missed at every corner (1.798
   to 1.898). It gates nothing.
+- The least bitline split of every corner is that of seed 1, column 7, on
+  the word 0xffff. It is 171.4 mV at ss_cold, 71% above the row's 100 mV.
+  The sense latch's own inputs see about two thirds of the bitline split,
+  through the isolation devices.
+- The tail threshold that times the split is the same at all ten seeds at
+  each corner (0.4886 V at ss_cold, 0.3733 V at tt, 0.2209 V at ff_hot).
 - The largest device voltage is above the 1.32 V top of the access range
-  at tt and ff_hot. It is listed in `signoff/pending` with its causes, and
-  the design faults record gives the three attempts made on it.
-- The bitline bench's threshold probe has no mismatch draw of its own, yet
-  its threshold still spreads over the 10 seeds (0.470 to 0.488 V at
-  ss_cold, 0.373 to 0.375 V at tt). The cause of that spread was not run
-  down.
+  at tt, ss_cold, sf_cold and ff_hot. After a write the output latch's node
+  nin is kicked below ground (design faults record, entry 34), and WL15
+  still dips below ground as WLB15 falls. It is listed in `signoff/pending`
+  with its causes, and the design faults record gives the three attempts
+  made on the earlier causes.
 
 ## 4. Hardened cell against an upsized 6T cell
 
@@ -266,20 +297,22 @@ mirrored and WL and WLB running across each row as straps. The plain cell
 sits in a 17th column on row 15, beside cell (15, 15). A fourth block,
 `duiret_path`, is the core with rows 0 to 14 of columns 0 to 14 reduced to
 their two pass devices, and carries the timing benches. `make layout`
-writes the GDS files to `build/gds`, and `make picture` redraws the picture
-below. The hardened cell measures 9.00 by 3.62 um.
+writes the GDS files to `build/gds`, then extracts `duiret_path` and the
+hardened cell with `signoff extract` and writes, with
+`layout/wired_netlist.tcl`, the critical path and the decoder bench's row
+load to `build/netlist` with every capacitor on the wire param. `make
+picture` redraws the picture below. The hardened cell measures 9.00 by 3.62 um.
 
 ![Drawn core](doc/duiret_core.png)
 
 `signoff/layout.toml` checks DRC and LVS on the four blocks, a read current
 of cell (15, 15) on each block alone, and the kit's LU.b and wide-metal
 spacing rules with `tools/layout_rules.py`.
-In the clean-clone CI run of commit fcd8de0 it ended SIGNOFF PASS, its
-checks taking about 120 s (DRC 30 s, LVS 12 s, extraction 12 s, the rows
-52 s and the missing-via fault 14 s).
+In the clean-clone CI run of commit c0728e1 it ended SIGNOFF PASS, with
+its missing-via fault caught in 19 s.
 
 The critical path was checked once against the whole extracted core at tt,
-on the same commit, by typing out the timing decks with
+on commit fcd8de0, by typing out the timing decks with
 `tclsh decks.tcl duiret_core` in a copy of `bench/` and running them
 through `signoff sim`. The table compares the two.
 
@@ -290,7 +323,9 @@ through `signoff sim`. The table compares the two.
 | Bitline split at the tail threshold | 497.7 mV | 499.4 mV | 0.33% |
 
 The three decks took 831 CPU-seconds together on the whole core, and about
-150, 150 and 55 seconds of ngspice time each on the path.
+150, 150 and 55 seconds of ngspice time each on the path. That check came
+before the path's capacitors followed the wire param, the reads of 0x0000
+and 0xffff and the longer sense delay, and it was not run again.
 
 ## 7. Verification
 
@@ -301,8 +336,8 @@ line is SIGNOFF PASS is signed off. The make targets are listed below.
 | Command | What it does |
 |---|---|
 | `make netlists` | types out the generated netlists and decks |
-| `make layout` | draws the four blocks into `build/gds` |
-| `make test` | what CI runs: the above, pytest, then `signoff run` on both configurations side by side, then prints `signoff/pending` |
+| `make layout` | draws the four blocks into `build/gds` and writes the netlists on the wire param into `build/netlist` |
+| `make test` | what CI runs: the above, then `signoff run` on both configurations side by side with pytest beside them, then prints `signoff/pending` and the pytest log |
 | `make sweep` | the cell sizing sweep (outside CI); writes the record "Cell sizing sweep" and its plot |
 | `make validate` | the solver settings against tighter tolerances (outside CI) |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges, and the timing benches with devices set against wiring (outside CI); recorded in "Duiret crossings" |
@@ -314,48 +349,46 @@ with its Python module, Magic and Netgen for extraction and LVS, Icarus
 Verilog (iverilog and vvp) for the strike model, Tcl, Python 3 with pytest,
 and for `make sweep` gnuplot (Debian's gnuplot-nox).
 `.ci/run` installs what it uses and stops with a message when a tool of the
-machine is missing.
+machine is missing. Debian's own python3 refuses `pip install` (PEP 668), so
+pytest goes into a virtual environment in `build/venv`, which takes the
+klayout module from an interpreter of the machine that already has it (or
+from PyPI where none has) and comes first on PATH for make and signoff. The
+script prints the ngspice, Icarus and Python versions that it runs.
 
 The time of each run in a whole sign-off follows, from the clean-clone CI
-run of commit fcd8de0 on an 8-core machine, one ngspice thread a run and up
+run of commit c0728e1 on an 8-core machine, one ngspice thread a run and up
 to eight runs sharing the machine. For the decks it is ngspice's elapsed
 time, and for the command benches (qcrit, strike, inversion, model) the
 time from the start to the end of the run's folder.
 
 | Bench | Runs in a sign-off | Time a run | Total |
 |---|---|---|---|
-| pattern | 5 | 2126 to 2335 s (ss_cold the longest) | 187 min |
-| address | 6, five corners and 0.9 V at tt | 351 to 421 s | 39 min |
-| bitline | 50, 10 seeds at each corner | 63 to 96 s | 62 min |
-| supply | 1 | 516 s | 8.6 min |
-| write | 5 | 127 to 157 s | 12 min |
-| access | 5 | 129 to 153 s | 12 min |
-| strike | 5 | 122 to 136 s | 11 min |
-| decoder | 5 | 40 to 49 s | 3.7 min |
-| model | 5 | 24 to 35 s | 2.3 min |
-| qcrit | 10 | 8 to 20 s | 2.2 min |
-| inversion | 1 | 51 s | 0.9 min |
-| fault decoder_alias | 5 decoder runs | 43 to 52 s | 4.0 min |
-| fault enable_swap_model | 5 model runs | 28 to 41 s | 2.8 min |
-| fault enable_swap | 5 Qcrit runs | 7 to 8 s | 0.6 min |
-| signoff/layout.toml, whole | 1 | about 120 s | 2 min |
-| pytest | 1 | about 62 s | 1 min |
+| pattern | 5 | 2234 to 2461 s (ss_cold the longest) | 196 min |
+| bitline | 50, 10 seeds at each corner | 117 to 161 s | 116 min |
+| address | 6, five corners and 0.9 V at tt | 389 to 436 s | 42 min |
+| write | 5 | 125 to 147 s | 11 min |
+| access | 5 | 118 to 142 s | 11 min |
+| strike | 5 | 120 to 135 s | 10.5 min |
+| supply | 1 | 543 s | 9.1 min |
+| decoder | 5 | 41 to 50 s | 3.9 min |
+| qcrit | 10 | 9 to 22 s | 2.4 min |
+| model | 5 | 26 to 28 s | 2.2 min |
+| inversion | 1 | 46 s | 0.8 min |
+| faults decoder_alias, enable_swap and enable_swap_model | 15 runs and their builds | | 138 s of wall time |
+| signoff/layout.toml, whole | 1 | | about 2 min |
+| pytest, beside signoff | 1 | 285 s | 4.8 min |
 
-The sum is about 351 minutes of run time. No single run reaches the 50
-CPU-minutes allowed to one run; the pattern at ss_cold comes nearest, at
-38.9 minutes. The whole of CI took 54.9 minutes (3291 s from the start of
-`.ci/run` to its end), within the 60 minutes that the budget allows. The
-landing CI of the same commit reported 3580 s (59.7 minutes), so the margin
-there is thin. signoff started the runs in the order of the rows that use
-them, the locked rows first, and not in the order of the bench list, so the
-five pattern runs started 13.4 to 14.0 minutes after `.ci/run` began,
-behind the Qcrit, strike, inversion, write, access, bitline, leakage and
-supply runs, and the rows ended with the pattern at ss_cold 52.4 minutes
-in. The faults then took 147 s.
-The two clean-clone runs before it, of commits 63b900d and 5b452b4, took
-64.2 and 65.8 minutes, with pattern runs of 2306 to 2916 s on the same
-decks and circuit; the design faults record, entry 24, gives what was seen
-of that difference.
+The sum is about 415 minutes of run time, of which the bitline bench's two
+reads and the write between them take 116 minutes, against 62 minutes for
+the single read of the checkerboard in the CI run of commit fcd8de0. No
+single run reaches the 50 CPU-minutes allowed to one run. The pattern at
+ss_cold comes nearest, at 41.0 minutes. The whole of CI took 57.1 minutes
+(3428 s from the start of `.ci/run` to its end), within the 60 minutes that
+the budget allows, with less margin than before. The locked rows now list
+the pattern first, so the five pattern runs started within a minute of
+`.ci/run` and ended 38 to 42 minutes in, while the other benches shared the
+three remaining cores. The last rows (the supply and the address benches at
+every corner) ended about 55 minutes in, and the faults then took 138 s.
 
 ## 8. Files
 
@@ -364,8 +397,8 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; array.tcl, periphery.tcl and row_decoder.tcl type out the regular netlists beside them |
-| layout/ | the KLayout script of the drawn blocks and its picture |
-| bench/ | ngspice decks of the benches; decks.tcl types out the macro and core decks and the wire loads of the drawn blocks from wire_table.txt, which wire_table.tcl writes from an extraction; decoder.tcl types out the row decoder's bench; setup_hold.tcl bisects setup and hold |
+| layout/ | the KLayout script of the drawn blocks and its picture; wired_netlist.tcl, which puts the extracted netlists on the wire param |
+| bench/ | ngspice decks of the benches; decks.tcl types out the macro and core decks and the wire loads of the drawn blocks from wire_table.txt, which wire_table.tcl writes from an extraction; decoder.tcl types out the row decoder's bench, whose rows load it with the row load of `build/netlist`; setup_hold.tcl bisects setup and hold |
 | model/ | the real-number strike model and its strike bench, in SystemVerilog |
 | tools/ | qcrit.py, the Qcrit bisection driver; model.tcl, the model bench that fits the strike model; layout_rules.py, the LU.b and wide-metal checks |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
