@@ -406,8 +406,8 @@ fix.
      - serious
      - The script counts the held cells and takes wrong as checked less
        held. See the design faults record, entry 32.
-     - tests/test_setup_hold.py; one search at ss, 1.08 V, 125 C, a0 to a3
-       setup ("Duiret input setup and hold")
+     - tests/test_setup_hold.py; ``make setup-hold`` at every point on the
+       circuit of commit c0728e1 ("Duiret input setup and hold")
    * - 39
      - ``.ci/run`` stopped at ``pip install pytest`` on Debian 13 with its
        own, externally managed python3 first on PATH.

@@ -65,35 +65,28 @@ table.
 The least setup and hold at the macro pins were found by bisection on the
 schematic macro with corner wiring (`make setup-hold`, outside CI, 62.5 ps
 steps at the bench sources, each referred to the pins), in a run of
-`tclsh bench/setup_hold.tcl 8` on the circuit of commit 5b452b4, 224 steps
-of which 18 came from an earlier start of the same run. The record "Duiret
-input setup and hold" gives every group. The table gives the worst group
-at each point, its margin to the table above, and the least and greatest
-clock to data of the passing reads.
+`tclsh bench/setup_hold.tcl 8` on the circuit of commit c0728e1, 224 steps
+of which 4 came from an earlier search of the same circuit. The record
+"Duiret input setup and hold" gives every group. The table gives the worst
+group at each point, its margin to the table above, and the least and
+greatest clock to data of the passing reads.
 
 | Point | Least setup | Margin to 0.5 ns | Least hold | Margin to 0.3 ns | Clock to data |
 |---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 0.171 ns | +0.329 ns | -0.041 ns | +0.341 ns | 1.228 to 1.284 ns |
-| ss, 1.08 V, -40 C | 0.256 ns | +0.244 ns | -0.061 ns | +0.361 ns | 1.846 to 2.068 ns |
-| ff, 1.32 V, 125 C | 0.162 ns | +0.338 ns | -0.036 ns | +0.336 ns | 0.968 to 0.999 ns |
-| sf, 1.08 V, -40 C | 0.182 ns | +0.318 ns | -0.055 ns | +0.355 ns | 1.484 to 1.604 ns |
-| fs, 1.08 V, 125 C | 0.249 ns | +0.251 ns | -0.051 ns | +0.351 ns | 1.603 to 1.684 ns |
-| ss, 1.08 V, 125 C | 0.260 ns | +0.240 ns | -0.065 ns | +0.365 ns | 1.969 to 2.327 ns |
-| ff, 1.32 V, -40 C | 0.095 ns | +0.405 ns | -0.030 ns | +0.330 ns | 0.817 to 0.847 ns |
+| tt, 1.20 V, 25 C | 0.172 ns | +0.328 ns | -0.041 ns | +0.341 ns | 1.333 to 1.391 ns |
+| ss, 1.08 V, -40 C | 0.256 ns | +0.244 ns | -0.061 ns | +0.361 ns | 1.984 to 2.213 ns |
+| ff, 1.32 V, 125 C | 0.162 ns | +0.338 ns | -0.036 ns | +0.336 ns | 1.061 to 1.092 ns |
+| sf, 1.08 V, -40 C | 0.182 ns | +0.318 ns | -0.055 ns | +0.355 ns | 1.602 to 1.725 ns |
+| fs, 1.08 V, 125 C | 0.249 ns | +0.251 ns | -0.051 ns | +0.351 ns | 1.742 to 1.826 ns |
+| ss, 1.08 V, 125 C | 0.260 ns | +0.240 ns | -0.065 ns | +0.365 ns | 2.139 to 2.501 ns |
+| ff, 1.32 V, -40 C | 0.095 ns | +0.405 ns | -0.030 ns | +0.330 ns | 0.888 to 0.919 ns |
 
 Every point has at least 0.24 ns of setup margin (ss at 125 C the least)
-and 0.33 ns of hold margin. The least clock to data is 0.817 ns, at ff,
-1.32 V and -40 C, and the greatest 2.327 ns, at ss, 1.08 V and 125 C.
-
-The sense delay has since gained two stages (design faults record, entry
-30). That moves clock to data, but neither the input latches nor the
-decoder changed. On the present circuit one search was run again, a0 to a3
-setup at ss, 1.08 V and 125 C (`tclsh bench/setup_hold.tcl 1 ss_hot address
-setup`, four steps on the circuit of commit e2d1191). It gave a least setup of
-0.260 ns at the pins, as the table does, with clock to data of 2.143 to
-2.207 ns. The present record "Duiret input setup and hold" holds that
-search alone, and the rest of the table waits for a whole run, which
-`signoff/pending` lists.
+and 0.33 ns of hold margin. The least clock to data is 0.888 ns, at ff,
+1.32 V and -40 C, and the greatest 2.501 ns, at ss, 1.08 V and 125 C. The
+two stages added to the sense delay (design faults record, entry 30) moved
+clock to data by 0.07 to 0.17 ns against the run of commit 5b452b4, and
+the least setup and hold by at most 1 ps.
 
 Retention is entered and left with CLK and CE held low. The supply may then
 move between its access level and 0.8 V at no more than 4 mV/ns. The
