@@ -702,13 +702,16 @@ timing_deck write.sp "Duiret write time, hardened cell against plain cell" \
 # every output moves in both reads. Row 15 is the only whole row of the
 # critical path. The figure is the later of the two reads' last output
 # edges, and each window runs past the specification's 5 ns.
+set worst_cycles [list {idle 15 0} {read 15 0x0000} {write 15 0xffff} {read 15 0xffff}]
+set worst_reads  {0 0x0000 12 1 0xffff 32}
+
 set words [lrepeat $rows 0x0000]
 set measures ""
 set outputs "* output latches holding ones from an earlier read\n"
 for {set b 0} {$b < $columns} {incr b} {
     append outputs ".ic v(q$b)={vdd} v(xfix.xperiphery.xoutput$b.x_b)=0\n"
 }
-foreach read {0 1} edge {12 32} {
+foreach {read word edge} $worst_reads {
     append measures "meas tran clk_rise$read when v(xfix.clk)=\$&half rise=1 td=[expr {$edge - 0.5}]n\n"
     for {set b 0} {$b < $columns} {incr b} {
         append measures "meas tran q_edge${read}_$b when v(q$b)=\$&half cross=1 td=${edge}n\n"
@@ -718,8 +721,7 @@ foreach read {0 1} edge {12 32} {
     }
 }
 timing_deck access.sp "Duiret clock to valid data" \
-    "clock to output of reads of 0x0000 and 0xffff in row 15" \
-    [list {idle 15 0} {read 15 0x0000} {write 15 0xffff} {read 15 0xffff}] $words \
+    "clock to output of reads of 0x0000 and 0xffff in row 15" $worst_cycles $words \
     [concat v(vdd) v(xfix.clk) [output_saves]] \
     38.5 "let last = 0
 let counted = 0
@@ -892,7 +894,7 @@ set words [lrepeat $rows 0xaaaa]
 lset words 15 0x0000
 set saved "v(vdd) v(xfix.sae) v(tail_gate)"
 set measures ""
-foreach read {0 1} word {0x0000 0xffff} edge {12 32} {
+foreach {read word edge} $worst_reads {
     append measures "\n* read of $word\n"
     append measures "meas tran sae_on$read when v(xfix.sae)=\$&tail_on rise=1 td=${edge}n\n"
     for {set b 0} {$b < $columns} {incr b} {
@@ -919,8 +921,7 @@ foreach vector [lsort -unique $voltage_saves] {
     if {$vector ni $saved} { lappend saved $vector }
 }
 timing_deck bitline.sp "Duiret bitline differential at sense enable" \
-    "bitline split at sense enable, words 0x0000 and 0xffff" \
-    [list {idle 15 0} {read 15 0x0000} {write 15 0xffff} {read 15 0xffff}] $words $saved \
+    "bitline split at sense enable, words 0x0000 and 0xffff" $worst_cycles $words $saved \
     38.5 "
 * probe threshold, settled well before the first read
 meas tran tail_on find v(tail_gate) at=11.5n
@@ -947,6 +948,8 @@ $voltages" "* threshold probe of the sense amplifier's tail device, without a mi
 * of its own, so that the sampling instant follows the column alone
 vtail_drain  tail_drain 0 {vdd}
 xtail_probe  tail_drain tail_gate 0 0 sg13_lv_nmos w=1.50u l=0.13u ng=1 mm_ok=0
+* 10 fF against the probe's 30 uA/V or so at threshold settles the gate in
+* about 0.3 ns, and 1.154 uA charges it to threshold within 5 ns
 itail_target 0 tail_gate 1.154u
 ftail_servo  tail_gate 0 vtail_drain -1
 ctail_servo  tail_gate 0 10f"
