@@ -598,8 +598,11 @@ proc path_copy {source target about map} {
     set map [concat {duiret_core duiret_path} $map]
     set head [string map $map [join [lrange $lines 0 [expr {$index - 1}]] "\n"]]
     set body [string map $map [join [lrange $lines [expr {$index + 2}] end] "\n"]]
-    regsub -line {^\.include bench/wire_loads\.spice\n} $body {} body
-    regsub {\n\* corner wiring of the core's port nets\n.*?\n\n} $body "\n" body
+    if {$source eq "core_fixture.spice"} {
+        set dropped [regsub -line {^\.include bench/wire_loads\.spice\n} $body {} body]
+        incr dropped [regsub {\n\* corner wiring of the core's port nets\n.*?\n\n} $body "\n" body]
+        if {$dropped != 2} { error "$source: the core's port-net wiring was not found to drop" }
+    }
     set file [open $target w]
     puts $file $head
     puts $file "* $target : $about"

@@ -19,8 +19,9 @@ set check_on  3.3   ;# just before WLEN falls: the addressed row must be on
 set edge_ps   50    ;# about the edge of the macro's input latches
 
 # Each line carries a row of the drawn core as make layout writes it: the
-# extracted cell taken once for each column, with the row's strap wire, every
-# capacitor on the corner's wire param.
+# extracted cell taken once for each column, whose own lengths of the WL and
+# WLB straps make up the row's wire, every capacitor on the corner's wire
+# param.
 set row_load build/netlist/duiret_row.spice
 
 set text "Duiret row decoder: one row a decoded address\n"
