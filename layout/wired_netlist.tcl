@@ -13,14 +13,12 @@ proc read_netlist {path} {
     set handle [open $path]
     set lines [split [read $handle] "\n"]
     close $handle
-    set netlist [dict create devices {} capacitors {} ports {} comments {}]
+    set netlist [dict create devices {} capacitors {} ports {}]
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set kind [string tolower [string index [lindex $words 0] 0]]
-        if {[llength $words] == 0} {
+        if {[llength $words] == 0 || $kind eq "*"} {
             continue
-        } elseif {$kind eq "*"} {
-            dict lappend netlist comments $line
         } elseif {$kind eq "c"} {
             set value [lindex $words 3]
             if {[llength $words] != 4 || ![string is double -strict $value] || $value <= 0} {
@@ -30,6 +28,7 @@ proc read_netlist {path} {
         } elseif {$kind eq "x"} {
             dict lappend netlist devices $words
         } elseif {[string tolower [lindex $words 0]] eq ".subckt"} {
+            if {[dict exists $netlist name]} { error "$path: more than one subcircuit" }
             dict set netlist name [lindex $words 1]
             dict set netlist ports [lrange $words 2 end]
         } elseif {[string tolower [lindex $words 0]] ne ".ends"} {
