@@ -293,7 +293,9 @@ The counts agree, and every sampled output and cell lies at its rail within
 while it halves their run time. The whole pattern, with its retention dip,
 was not run at reltol 1e-4; at 1e-3 it reads 512 of 512 bits with no cell
 wrong at all five corners in every CI run. The landed settings, with
-ngspice's default chgtol, were not rerun on the present circuit.
+ngspice's default chgtol, were not rerun on the present circuit. The sense
+delay gained two stages after this validation (entry 30), and the count
+decks were not validated again on that circuit.
 
 21. Typical wiring at every corner
 ==================================
