@@ -10,17 +10,16 @@ Duiret hold leakage per bit, hardened against plain
 * ------------------------------------------------------------------------------
 * One fixture per cell and supply
 * ------------------------------------------------------------------------------
-* Each supply feeds two cells holding opposite data and the precharge of their
-* bitlines, so its current is that of two bits in hold, bitline leakage
-* included. Each cell carries its corner wiring, which a static current does
-* not see.
+* Each fixture is a column of two cells holding opposite data on one
+* precharged bitline pair. A bit counts its vdd pin and the current its
+* access devices draw from the bitlines, read by zero-volt sources between
+* the precharge and the column. The precharge runs from a separate supply
+* that is not counted, because one precharge serves 16 cells in the macro.
 vhret  hret  0 {vret}
 vpret  pret  0 {vret}
 vhvdd  hvdd  0 {vdd}
 vpvdd  pvdd  0 {vdd}
 
-* Each precharge has a supply of its own, so that the cells' own share is
-* known apart from the bitline leakage through the access devices.
 vhret_pre  hret_pre  0 {vret}
 vpret_pre  pret_pre  0 {vret}
 vhvdd_pre  hvdd_pre  0 {vdd}
@@ -30,43 +29,47 @@ vpvdd_pre  pvdd_pre  0 {vdd}
 rwl_hr   wl_hr    0     1k
 rwlb_hr  wlb_hr   hret  1k
 rpre_hr  pre_hr   0     1k
-xpre_hr1 bl_hr1 blb_hr1 pre_hr hret_pre 0 precharge
-xpre_hr0 bl_hr0 blb_hr0 pre_hr hret_pre 0 precharge
-xhr1 bl_hr1 blb_hr1 wl_hr wlb_hr q_hr1 qb_hr1 hret 0 duiret_cell
-xwire_hr1 bl_hr1 blb_hr1 wl_hr wlb_hr q_hr1 qb_hr1 0 duiret_cell_wire
-xhr0 bl_hr0 blb_hr0 wl_hr wlb_hr q_hr0 qb_hr0 hret 0 duiret_cell
-xwire_hr0 bl_hr0 blb_hr0 wl_hr wlb_hr q_hr0 qb_hr0 0 duiret_cell_wire
+xpre_hr  pbl_hr pblb_hr pre_hr hret_pre 0 precharge
+vbl_hr   bl_hr  pbl_hr  0
+vblb_hr  blb_hr pblb_hr 0
+xhr1 bl_hr blb_hr wl_hr wlb_hr q_hr1 qb_hr1 hret 0 duiret_cell
+xwire_hr1 bl_hr blb_hr wl_hr wlb_hr q_hr1 qb_hr1 0 duiret_cell_wire
+xhr0 bl_hr blb_hr wl_hr wlb_hr q_hr0 qb_hr0 hret 0 duiret_cell
+xwire_hr0 bl_hr blb_hr wl_hr wlb_hr q_hr0 qb_hr0 0 duiret_cell_wire
 
 * plain at vret
 rwl_pr   wl_pr    0     1k
 rpre_pr  pre_pr   0     1k
-xpre_pr1 bl_pr1 blb_pr1 pre_pr pret_pre 0 precharge
-xpre_pr0 bl_pr0 blb_pr0 pre_pr pret_pre 0 precharge
-xpr1 bl_pr1 blb_pr1 wl_pr q_pr1 qb_pr1 pret 0 plain_cell
-xwire_pr1 bl_pr1 blb_pr1 wl_pr q_pr1 qb_pr1 0 plain_cell_wire
-xpr0 bl_pr0 blb_pr0 wl_pr q_pr0 qb_pr0 pret 0 plain_cell
-xwire_pr0 bl_pr0 blb_pr0 wl_pr q_pr0 qb_pr0 0 plain_cell_wire
+xpre_pr  pbl_pr pblb_pr pre_pr pret_pre 0 precharge
+vbl_pr   bl_pr  pbl_pr  0
+vblb_pr  blb_pr pblb_pr 0
+xpr1 bl_pr blb_pr wl_pr q_pr1 qb_pr1 pret 0 plain_cell
+xwire_pr1 bl_pr blb_pr wl_pr q_pr1 qb_pr1 0 plain_cell_wire
+xpr0 bl_pr blb_pr wl_pr q_pr0 qb_pr0 pret 0 plain_cell
+xwire_pr0 bl_pr blb_pr wl_pr q_pr0 qb_pr0 0 plain_cell_wire
 
 * hardened at vdd
 rwl_hv   wl_hv    0     1k
 rwlb_hv  wlb_hv   hvdd  1k
 rpre_hv  pre_hv   0     1k
-xpre_hv1 bl_hv1 blb_hv1 pre_hv hvdd_pre 0 precharge
-xpre_hv0 bl_hv0 blb_hv0 pre_hv hvdd_pre 0 precharge
-xhv1 bl_hv1 blb_hv1 wl_hv wlb_hv q_hv1 qb_hv1 hvdd 0 duiret_cell
-xwire_hv1 bl_hv1 blb_hv1 wl_hv wlb_hv q_hv1 qb_hv1 0 duiret_cell_wire
-xhv0 bl_hv0 blb_hv0 wl_hv wlb_hv q_hv0 qb_hv0 hvdd 0 duiret_cell
-xwire_hv0 bl_hv0 blb_hv0 wl_hv wlb_hv q_hv0 qb_hv0 0 duiret_cell_wire
+xpre_hv  pbl_hv pblb_hv pre_hv hvdd_pre 0 precharge
+vbl_hv   bl_hv  pbl_hv  0
+vblb_hv  blb_hv pblb_hv 0
+xhv1 bl_hv blb_hv wl_hv wlb_hv q_hv1 qb_hv1 hvdd 0 duiret_cell
+xwire_hv1 bl_hv blb_hv wl_hv wlb_hv q_hv1 qb_hv1 0 duiret_cell_wire
+xhv0 bl_hv blb_hv wl_hv wlb_hv q_hv0 qb_hv0 hvdd 0 duiret_cell
+xwire_hv0 bl_hv blb_hv wl_hv wlb_hv q_hv0 qb_hv0 0 duiret_cell_wire
 
 * plain at vdd
 rwl_pv   wl_pv    0     1k
 rpre_pv  pre_pv   0     1k
-xpre_pv1 bl_pv1 blb_pv1 pre_pv pvdd_pre 0 precharge
-xpre_pv0 bl_pv0 blb_pv0 pre_pv pvdd_pre 0 precharge
-xpv1 bl_pv1 blb_pv1 wl_pv q_pv1 qb_pv1 pvdd 0 plain_cell
-xwire_pv1 bl_pv1 blb_pv1 wl_pv q_pv1 qb_pv1 0 plain_cell_wire
-xpv0 bl_pv0 blb_pv0 wl_pv q_pv0 qb_pv0 pvdd 0 plain_cell
-xwire_pv0 bl_pv0 blb_pv0 wl_pv q_pv0 qb_pv0 0 plain_cell_wire
+xpre_pv  pbl_pv pblb_pv pre_pv pvdd_pre 0 precharge
+vbl_pv   bl_pv  pbl_pv  0
+vblb_pv  blb_pv pblb_pv 0
+xpv1 bl_pv blb_pv wl_pv q_pv1 qb_pv1 pvdd 0 plain_cell
+xwire_pv1 bl_pv blb_pv wl_pv q_pv1 qb_pv1 0 plain_cell_wire
+xpv0 bl_pv blb_pv wl_pv q_pv0 qb_pv0 pvdd 0 plain_cell
+xwire_pv0 bl_pv blb_pv wl_pv q_pv0 qb_pv0 0 plain_cell_wire
 
 * ------------------------------------------------------------------------------
 * Stored states
@@ -78,7 +81,8 @@ xwire_pv0 bl_pv0 blb_pv0 wl_pv q_pv0 qb_pv0 0 plain_cell_wire
 
 .control
 set num_threads=1
-save v(hret) v(hvdd) i(vhret) i(vpret) i(vhvdd) i(vpvdd) i(vhret_pre) i(vpret_pre) i(vhvdd_pre) i(vpvdd_pre) v(q_hr1) v(q_hr0) v(q_pr1) v(q_pr0) v(q_hv1) v(q_hv0) v(q_pv1) v(q_pv0)
+save v(hret) v(hvdd) i(vhret) i(vpret) i(vhvdd) i(vpvdd) v(q_hr1) v(q_hr0) v(q_pr1) v(q_pr0) v(q_hv1) v(q_hv0) v(q_pv1) v(q_pv0)
+save i(vbl_hr) i(vblb_hr) i(vbl_pr) i(vblb_pr) i(vbl_hv) i(vblb_hv) i(vbl_pv) i(vblb_pv)
 tran 10p 3n
 
 * States must still hold at the end of the window
@@ -95,21 +99,25 @@ let vdd_level = v(hvdd)[0]
 let held = (qhr1 gt 0.9*vret_level) and (qhr0 lt 0.1*vret_level) and (qpr1 gt 0.9*vret_level) and (qpr0 lt 0.1*vret_level)
 let held = held and (qhv1 gt 0.9*vdd_level) and (qhv0 lt 0.1*vdd_level) and (qpv1 gt 0.9*vdd_level) and (qpv0 lt 0.1*vdd_level)
 
-* Two bits per supply
+* Two bits per supply and bitline pair
 meas tran ihr avg i(vhret) from=2n to=3n
 meas tran ipr avg i(vpret) from=2n to=3n
 meas tran ihv avg i(vhvdd) from=2n to=3n
 meas tran ipv avg i(vpvdd) from=2n to=3n
-meas tran ihr_pre avg i(vhret_pre) from=2n to=3n
-meas tran ipr_pre avg i(vpret_pre) from=2n to=3n
-meas tran ihv_pre avg i(vhvdd_pre) from=2n to=3n
-meas tran ipv_pre avg i(vpvdd_pre) from=2n to=3n
+meas tran ihr_bl avg i(vbl_hr) from=2n to=3n
+meas tran ihr_blb avg i(vblb_hr) from=2n to=3n
+meas tran ipr_bl avg i(vbl_pr) from=2n to=3n
+meas tran ipr_blb avg i(vblb_pr) from=2n to=3n
+meas tran ihv_bl avg i(vbl_hv) from=2n to=3n
+meas tran ihv_blb avg i(vblb_hv) from=2n to=3n
+meas tran ipv_bl avg i(vbl_pv) from=2n to=3n
+meas tran ipv_blb avg i(vblb_pv) from=2n to=3n
 let hard_ret_cell_pa  = -ihr/2*1e12
 let plain_ret_cell_pa = -ipr/2*1e12
-let hard_ret_pa  = -(ihr + ihr_pre)/2*1e12
-let plain_ret_pa = -(ipr + ipr_pre)/2*1e12
-let hard_vdd_pa  = -(ihv + ihv_pre)/2*1e12
-let plain_vdd_pa = -(ipv + ipv_pre)/2*1e12
+let hard_ret_pa  = -(ihr + ihr_bl + ihr_blb)/2*1e12
+let plain_ret_pa = -(ipr + ipr_bl + ipr_blb)/2*1e12
+let hard_vdd_pa  = -(ihv + ihv_bl + ihv_blb)/2*1e12
+let plain_vdd_pa = -(ipv + ipv_bl + ipv_blb)/2*1e12
 
 if held
   echo "hard_ret_pa = $&hard_ret_pa"

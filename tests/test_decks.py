@@ -257,12 +257,15 @@ def leakage_run(folder, currents, lost=None):
 @pytest.mark.parametrize("hard, plain, ratio", [(3e-12, 2e-12, 1.5),
                                                  (2e-12, 4e-12, 0.5)])
 def test_leakage_ratio(tmp_path, hard, plain, ratio):
-    # 1 pA a bitline pair through each precharge supply, counted in the
-    # ratio and left out of the cells' own ratio
-    shared = 2e-12
+    # 1 pA a line into each column, 0.5 pA on the other line, counted in
+    # the ratio and left out of the cells' own ratio
+    bitline, bitline_bar = 1e-12, 0.5e-12
     currents = {"vhret": hard, "vpret": plain, "vhvdd": 2 * hard,
-                "vpvdd": plain, "vhret_pre": shared, "vpret_pre": shared,
-                "vhvdd_pre": shared, "vpvdd_pre": shared}
+                "vpvdd": plain}
+    for fixture in ("hr", "pr", "hv", "pv"):
+        currents[f"vbl_{fixture}"] = bitline
+        currents[f"vblb_{fixture}"] = bitline_bar
+    shared = bitline + bitline_bar
     _, figures = leakage_run(tmp_path, currents)
     assert figures["hard_ret_pa"] == pytest.approx((hard + shared) / 2 * 1e12,
                                                    rel=1e-3)
@@ -278,8 +281,10 @@ def test_leakage_ratio(tmp_path, hard, plain, ratio):
 @pytest.mark.parametrize("node", ["q_hr1", "q_pv1"])
 def test_leakage_lost_state(tmp_path, node):
     currents = {"vhret": 3e-12, "vpret": 2e-12, "vhvdd": 3e-12,
-                "vpvdd": 2e-12, "vhret_pre": 1e-12, "vpret_pre": 1e-12,
-                "vhvdd_pre": 1e-12, "vpvdd_pre": 1e-12}
+                "vpvdd": 2e-12}
+    for fixture in ("hr", "pr", "hv", "pv"):
+        currents[f"vbl_{fixture}"] = 1e-12
+        currents[f"vblb_{fixture}"] = 1e-12
     output, figures = leakage_run(tmp_path, currents, lost=node)
     assert "ratio" not in figures
     assert "lost its state" in output
