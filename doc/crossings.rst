@@ -28,7 +28,11 @@ as it now stands.
 2. Results
 ==========
 
-The table gives each figure at the three points.
+The table gives each figure at the three points. The hold leakage row was
+run again on the leakage bench of commit f3f4188, which counts each bit's
+cell and access devices and no precharge, by ``signoff sim
+signoff/duiret.toml leakage --corner C --at SETTING --samples 0``. The other
+rows are those of commit 86ecde6.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +69,9 @@ The table gives each figure at the three points.
      - 511.0 mV
    * - Hold leakage ratio at 0.8 V
      - at most 1.8 (judged at ff_hot)
-     - 2.045
-     - 1.419
-     - 1.534
+     - 2.069
+     - 2.140
+     - 1.536
    * - Address bench, bits correct of 80
      - 80
      - 80
@@ -78,13 +82,15 @@ The table gives each figure at the three points.
 ===========
 
 Every figure meets its limit at the three points except the hold leakage
-ratio at ss_hot, 2.045 against 1.8. The specification judges that ratio at
-the fast corner and 125 C, where the absolute leakage is highest. At ss_hot
-the hardened cell leaks 176 pA at 0.8 V, against 8174 pA at ff_hot, and the
-plain cell 86 pA. From ff_hot to ss_hot the hardened cell's current falls
-46 times and the plain cell's 62 times, so the ratio rises while both
-currents fall. The cell was not changed for this point, and
-the case is listed in ``signoff/pending`` under crossing_leakage_ss_hot.
+ratio at ss_hot (2.069) and ff_cold (2.140), against 1.8. The specification
+judges that ratio at the fast corner and 125 C, where the absolute leakage
+is highest. At 0.8 V a hardened bit leaks 174 pA at ss_hot and 11.0 pA at
+ff_cold, against 8150 pA at ff_hot, and a plain bit 84 pA and 5.2 pA,
+against 5304 pA. From ff_hot the hardened bit's current falls 47 times to
+ss_hot and 738 times to ff_cold, and the plain bit's 63 and 1028 times, so
+the ratio rises while both currents fall. The cell was not changed for
+these points, and both are listed in ``signoff/pending`` under
+crossing_leakage_ss_hot and crossing_leakage_ff_cold.
 
 4. Passives against transistors
 ===============================

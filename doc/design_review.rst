@@ -415,3 +415,10 @@ fix.
      - A virtual environment under build/, see the design faults record,
        entry 33.
      - clean-clone CI run with an empty HOME and Debian's root PATH
+   * - 40
+     - Each bit's hold leakage counted a whole precharge and read 1.345 at
+       ff_hot, against 1.536 for the cell and its access devices.
+     - minor
+     - Bitline current is read between precharge and column (design faults
+       record, entry 35).
+     - bench leakage; tests/test_decks.py

@@ -582,3 +582,17 @@ xinn_in floats, and the falling gate of xinn_in kicks it to -0.22 V while
 x_b holds vdd for a stored 0. The WL15 dip of entry 25 now sets 1.515 V
 across the access devices. The latch was not changed, and the item stays
 in ``signoff/pending`` under device_voltage with the new figure.
+
+35. Hold leakage ratio that counted a whole precharge for every bit
+===================================================================
+
+The leakage bench gave every cell a precharge of its own and added that
+precharge's supply current to the bit's, though one precharge serves the 16
+cells of a column and most of its current is its own leakage. The ratio at
+ff_hot and 0.8 V read 1.345, 12% below the 1.536 of the cell and its access
+devices, and the README called the added current a share. The bitline
+leakage is now read by zero-volt sources between the precharge and a column
+of two cells, and the precharge supply is not counted. The leakage bench at
+ff_hot on commit f3f4188 gives 1.536 at 0.8 V and 1.491 at 1.32 V. Run again
+at the three crossings, the ratio at ff_cold is 2.140, where the old count
+read 1.419, and at ss_hot 2.069, so both are listed in ``signoff/pending``.

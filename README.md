@@ -112,7 +112,7 @@ ff_hot, 1.00 elsewhere). The source column says what was simulated:
 - schematic: the schematic macro, its array with estimated wire loads
   scaled by the wire param;
 - model: the real-number strike model, fitted to extracted-cell runs at the
-  same corner.
+  same corner and 1.08 V.
 
 The wire param reaches the capacitances as follows.
 
@@ -149,13 +149,16 @@ core gets (wire - 1) times its port nets' totals, keep typical wiring.
 | Largest device voltage, 10 seeds, V | reported | 1.454 to 1.459 | 1.318 to 1.336 | 1.544 to 1.553 | 1.335 to 1.340 | 1.283 to 1.299 | path |
 | Bitline peak above vdd, 10 seeds, mV | reported | 25.1 to 27.1 | 31.3 to 33.4 | 21.5 to 23.8 | 30.4 to 32.1 | 20.3 to 21.1 | path |
 
-The rows judged at one corner only follow.
+The rows judged at one corner only follow. The two hold leakage ratios come
+from the leakage bench of commit f3f4188, run alone at ff_hot (`signoff sim
+signoff/duiret.toml leakage --corner ff_hot`), and the other rows from the
+CI run above.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Hold leakage a bit at 0.8 V, hardened over plain | at most 1.8 | 1.345 | ff_hot | extracted cells, schematic precharge |
+| Hold leakage a bit at 0.8 V, hardened over plain | at most 1.8 | 1.536 | ff_hot | extracted cells |
 | The same, the cells alone (ratio_cells) | reported | 1.715 | ff_hot | extracted cells |
-| Hold leakage ratio at 1.32 V | reported | 1.313 | ff_hot | extracted cells, schematic precharge |
+| Hold leakage ratio at 1.32 V | reported | 1.491 | ff_hot | extracted cells |
 | Supply current at 50 MHz, uA | at most 170 | 111.0 | tt | schematic |
 | Pattern at the typical corner (pattern_tt) | at least 512 | 512 | tt | schematic |
 | Five words at 0.9 V, stretch | at least 80 | 80 | tt | schematic |
@@ -164,10 +167,10 @@ The rows judged at one corner only follow.
 
 Notes on these figures:
 
-- The hold leakage ratio of 1.345 counts each bit with its share of the
-  bitline leakage through the access devices and the precharge, which both
-  cells carry. The cells alone leak 6825 pA (hardened) against 3980 pA
-  (plain) at ff_hot and 0.8 V, a ratio of 1.715, under the row's 1.8.
+- The hold leakage ratio counts each bit's cell and its two access
+  devices, with the bitlines at vdd. The cells alone leak 6825 pA
+  (hardened) against 3980 pA (plain) at ff_hot and 0.8 V, a ratio of 1.715,
+  under the row's 1.8.
 - Qcrit rises with temperature over the whole searched range of 0.5 to
   1.32 V (by 0.137 fC at 0.5 V and 0.039 fC at 1.32 V), so no inversion
   lies in it, and 1.32 V is printed as a bound, not a crossing.
@@ -264,7 +267,10 @@ or a field that is not a number.
 The `model` bench (`tools/model.tcl`, a command bench of the sign-off
 configuration) makes the parameters at the corner and 1.08 V from the
 extracted duiret_cell and plain_cell, which signoff hands it with the
-corner's wire scale applied by `tools/qcrit.py`. It runs the Qcrit search at
+corner's wire scale applied by `tools/qcrit.py`. The model has no supply
+input. Its Qcrit lines are those of the 1.08 V access supply. At the 0.8 V
+retention supply the cells' Qcrit is lower, so the model must not be used
+for strikes during retention. It runs the Qcrit search at
 2, 5, 10 and 20 ps for both cells, each decay in a folder of its own, fits
 the lines into the run folder, compiles the model and `model/strike_bench.sv`
 in Icarus Verilog and runs them. The bench first finds the model's own Qcrit
