@@ -8,68 +8,63 @@ Duiret hold leakage per bit, hardened against plain
 .include bench/wire_loads.spice
 
 * ------------------------------------------------------------------------------
-* One fixture per cell and supply
+* Test columns
 * ------------------------------------------------------------------------------
-* Each fixture is a column of two cells holding opposite data on one
-* precharged bitline pair. A bit counts its vdd pin and the current its
-* access devices draw from the bitlines, read by zero-volt sources between
-* the precharge and the column. The precharge runs from a separate supply
-* that is not counted, because one precharge serves 16 cells in the macro.
-vhret  hret  0 {vret}
-vpret  pret  0 {vret}
-vhvdd  hvdd  0 {vdd}
-vpvdd  pvdd  0 {vdd}
+* Two cells holding opposite data on one bitline pair. The wordlines and the
+* precharge enable are held through 1k, about a driver's on-resistance. The
+* precharge drives pbl and pblb, which reach the cells' bitlines through the
+* zero-volt sources outside the column.
+.subckt hard_column pbl pblb bl blb q1 qb1 q0 qb0 vdd vdd_pre
+rwl     wl     0    1k
+rwlb    wlb    vdd  1k
+rpre    pre_b  0    1k
+xpre    pbl pblb pre_b vdd_pre 0 precharge
+xcell1  bl blb wl wlb q1 qb1 vdd 0 duiret_cell
+xwire1  bl blb wl wlb q1 qb1 0 duiret_cell_wire
+xcell0  bl blb wl wlb q0 qb0 vdd 0 duiret_cell
+xwire0  bl blb wl wlb q0 qb0 0 duiret_cell_wire
+.ends
 
-vhret_pre  hret_pre  0 {vret}
-vpret_pre  pret_pre  0 {vret}
-vhvdd_pre  hvdd_pre  0 {vdd}
-vpvdd_pre  pvdd_pre  0 {vdd}
+.subckt plain_column pbl pblb bl blb q1 qb1 q0 qb0 vdd vdd_pre
+rwl     wl     0    1k
+rpre    pre_b  0    1k
+xpre    pbl pblb pre_b vdd_pre 0 precharge
+xcell1  bl blb wl q1 qb1 vdd 0 plain_cell
+xwire1  bl blb wl q1 qb1 0 plain_cell_wire
+xcell0  bl blb wl q0 qb0 vdd 0 plain_cell
+xwire0  bl blb wl q0 qb0 0 plain_cell_wire
+.ends
 
-* hardened at vret
-rwl_hr   wl_hr    0     1k
-rwlb_hr  wlb_hr   hret  1k
-rpre_hr  pre_hr   0     1k
-xpre_hr  pbl_hr pblb_hr pre_hr hret_pre 0 precharge
-vbl_hr   bl_hr  pbl_hr  0
-vblb_hr  blb_hr pblb_hr 0
-xhr1 bl_hr blb_hr wl_hr wlb_hr q_hr1 qb_hr1 hret 0 duiret_cell
-xwire_hr1 bl_hr blb_hr wl_hr wlb_hr q_hr1 qb_hr1 0 duiret_cell_wire
-xhr0 bl_hr blb_hr wl_hr wlb_hr q_hr0 qb_hr0 hret 0 duiret_cell
-xwire_hr0 bl_hr blb_hr wl_hr wlb_hr q_hr0 qb_hr0 0 duiret_cell_wire
+* ------------------------------------------------------------------------------
+* One column per cell and supply
+* ------------------------------------------------------------------------------
+* A bit counts its vdd pin and the current its access devices draw from the
+* bitlines. The precharge runs from a separate supply that is not counted,
+* because one precharge serves 16 cells in the macro.
+vhret      hret      0  {vret}
+vpret      pret      0  {vret}
+vhvdd      hvdd      0  {vdd}
+vpvdd      pvdd      0  {vdd}
 
-* plain at vret
-rwl_pr   wl_pr    0     1k
-rpre_pr  pre_pr   0     1k
-xpre_pr  pbl_pr pblb_pr pre_pr pret_pre 0 precharge
-vbl_pr   bl_pr  pbl_pr  0
-vblb_pr  blb_pr pblb_pr 0
-xpr1 bl_pr blb_pr wl_pr q_pr1 qb_pr1 pret 0 plain_cell
-xwire_pr1 bl_pr blb_pr wl_pr q_pr1 qb_pr1 0 plain_cell_wire
-xpr0 bl_pr blb_pr wl_pr q_pr0 qb_pr0 pret 0 plain_cell
-xwire_pr0 bl_pr blb_pr wl_pr q_pr0 qb_pr0 0 plain_cell_wire
+vhret_pre  hret_pre  0  {vret}
+vpret_pre  pret_pre  0  {vret}
+vhvdd_pre  hvdd_pre  0  {vdd}
+vpvdd_pre  pvdd_pre  0  {vdd}
 
-* hardened at vdd
-rwl_hv   wl_hv    0     1k
-rwlb_hv  wlb_hv   hvdd  1k
-rpre_hv  pre_hv   0     1k
-xpre_hv  pbl_hv pblb_hv pre_hv hvdd_pre 0 precharge
-vbl_hv   bl_hv  pbl_hv  0
-vblb_hv  blb_hv pblb_hv 0
-xhv1 bl_hv blb_hv wl_hv wlb_hv q_hv1 qb_hv1 hvdd 0 duiret_cell
-xwire_hv1 bl_hv blb_hv wl_hv wlb_hv q_hv1 qb_hv1 0 duiret_cell_wire
-xhv0 bl_hv blb_hv wl_hv wlb_hv q_hv0 qb_hv0 hvdd 0 duiret_cell
-xwire_hv0 bl_hv blb_hv wl_hv wlb_hv q_hv0 qb_hv0 0 duiret_cell_wire
+xhr  pbl_hr pblb_hr bl_hr blb_hr q_hr1 qb_hr1 q_hr0 qb_hr0 hret hret_pre hard_column
+xpr  pbl_pr pblb_pr bl_pr blb_pr q_pr1 qb_pr1 q_pr0 qb_pr0 pret pret_pre plain_column
+xhv  pbl_hv pblb_hv bl_hv blb_hv q_hv1 qb_hv1 q_hv0 qb_hv0 hvdd hvdd_pre hard_column
+xpv  pbl_pv pblb_pv bl_pv blb_pv q_pv1 qb_pv1 q_pv0 qb_pv0 pvdd pvdd_pre plain_column
 
-* plain at vdd
-rwl_pv   wl_pv    0     1k
-rpre_pv  pre_pv   0     1k
-xpre_pv  pbl_pv pblb_pv pre_pv pvdd_pre 0 precharge
-vbl_pv   bl_pv  pbl_pv  0
-vblb_pv  blb_pv pblb_pv 0
-xpv1 bl_pv blb_pv wl_pv q_pv1 qb_pv1 pvdd 0 plain_cell
-xwire_pv1 bl_pv blb_pv wl_pv q_pv1 qb_pv1 0 plain_cell_wire
-xpv0 bl_pv blb_pv wl_pv q_pv0 qb_pv0 pvdd 0 plain_cell
-xwire_pv0 bl_pv blb_pv wl_pv q_pv0 qb_pv0 0 plain_cell_wire
+* bitline ammeters
+vbl_hr   bl_hr   pbl_hr   0
+vblb_hr  blb_hr  pblb_hr  0
+vbl_pr   bl_pr   pbl_pr   0
+vblb_pr  blb_pr  pblb_pr  0
+vbl_hv   bl_hv   pbl_hv   0
+vblb_hv  blb_hv  pblb_hv  0
+vbl_pv   bl_pv   pbl_pv   0
+vblb_pv  blb_pv  pblb_pv  0
 
 * ------------------------------------------------------------------------------
 * Stored states
@@ -83,6 +78,7 @@ xwire_pv0 bl_pv blb_pv wl_pv q_pv0 qb_pv0 0 plain_cell_wire
 set num_threads=1
 save v(hret) v(hvdd) i(vhret) i(vpret) i(vhvdd) i(vpvdd) v(q_hr1) v(q_hr0) v(q_pr1) v(q_pr0) v(q_hv1) v(q_hv0) v(q_pv1) v(q_pv0)
 save i(vbl_hr) i(vblb_hr) i(vbl_pr) i(vblb_pr) i(vbl_hv) i(vblb_hv) i(vbl_pv) i(vblb_pv)
+* from the operating point, last ns averaged
 tran 10p 3n
 
 * States must still hold at the end of the window
@@ -119,21 +115,31 @@ let plain_ret_pa = -(ipr + ipr_bl + ipr_blb)/2*1e12
 let hard_vdd_pa  = -(ihv + ihv_bl + ihv_blb)/2*1e12
 let plain_vdd_pa = -(ipv + ipv_bl + ipv_blb)/2*1e12
 
-if held
-  echo "hard_ret_pa = $&hard_ret_pa"
-  echo "plain_ret_pa = $&plain_ret_pa"
-  echo "hard_vdd_pa = $&hard_vdd_pa"
-  echo "plain_vdd_pa = $&plain_vdd_pa"
-  echo "hard_ret_cell_pa = $&hard_ret_cell_pa"
-  echo "plain_ret_cell_pa = $&plain_ret_cell_pa"
-  let ratio = hard_ret_pa/plain_ret_pa
-  let ratio_cells = hard_ret_cell_pa/plain_ret_cell_pa
-  let ratio_vdd = hard_vdd_pa/plain_vdd_pa
-  echo "ratio = $&ratio"
-  echo "ratio_vdd = $&ratio_vdd"
-  echo "ratio_cells = $&ratio_cells"
+* A failed measure leaves its vector undefined, and then counted as well,
+* which takes the else branch.
+let counted = (ihr eq ihr) + (ipr eq ipr) + (ihv eq ihv) + (ipv eq ipv)
+let counted = counted + (ihr_bl eq ihr_bl) + (ihr_blb eq ihr_blb) + (ipr_bl eq ipr_bl) + (ipr_blb eq ipr_blb)
+let counted = counted + (ihv_bl eq ihv_bl) + (ihv_blb eq ihv_blb) + (ipv_bl eq ipv_bl) + (ipv_blb eq ipv_blb)
+
+if counted eq 12
+  if held
+    echo "hard_ret_pa = $&hard_ret_pa"
+    echo "plain_ret_pa = $&plain_ret_pa"
+    echo "hard_vdd_pa = $&hard_vdd_pa"
+    echo "plain_vdd_pa = $&plain_vdd_pa"
+    echo "hard_ret_cell_pa = $&hard_ret_cell_pa"
+    echo "plain_ret_cell_pa = $&plain_ret_cell_pa"
+    let ratio = hard_ret_pa/plain_ret_pa
+    let ratio_cells = hard_ret_cell_pa/plain_ret_cell_pa
+    let ratio_vdd = hard_vdd_pa/plain_vdd_pa
+    echo "ratio = $&ratio"
+    echo "ratio_vdd = $&ratio_vdd"
+    echo "ratio_cells = $&ratio_cells"
+  else
+    echo "leakage: a cell lost its state, no figure"
+  end
 else
-  echo "leakage: a cell lost its state, no figure"
+  echo "leakage: a current was not measured, no figure"
 end
 .endc
 .end

@@ -239,8 +239,10 @@ def test_bitline_probe_not_settled(tmp_path):
 # leakage.sp: per-bit currents and the held states
 # ==============================================================================
 
-def leakage_run(folder, currents, lost=None):
+def leakage_run(folder, currents, lost=None, edit=None):
     text = (ROOT / "bench" / "leakage.sp").read_text()
+    if edit:
+        text = edit(text)
     vectors = saved_vectors(control_block(text))
     elements = []
     for index, (kind, name) in enumerate(vectors):
@@ -251,43 +253,59 @@ def leakage_run(folder, currents, lost=None):
              "q_hv1": f"dc {VDD}", "q_pv1": f"dc {VDD}"}
     if lost:
         waves[lost] = "dc 0.3"
-    return run_deck(folder, "leakage.sp", waves, elements)
+    return run_deck(folder, "leakage.sp", waves, elements, edit)
+
+
+# Bitline currents of each column, bl then blb, unequal so that a column's
+# current counted for another's cells is caught
+BITLINES = {"hr": (1.0e-12, 0.5e-12), "pr": (0.25e-12, 0.75e-12),
+            "hv": (2.0e-12, 0.3e-12), "pv": (0.6e-12, 0.1e-12)}
+
+
+def leakage_currents(hard, plain):
+    currents = {"vhret": hard, "vpret": plain, "vhvdd": 2 * hard,
+                "vpvdd": plain}
+    for column, (bitline, bitline_bar) in BITLINES.items():
+        currents[f"vbl_{column}"] = bitline
+        currents[f"vblb_{column}"] = bitline_bar
+    return currents
 
 
 @pytest.mark.parametrize("hard, plain, ratio", [(3e-12, 2e-12, 1.5),
                                                  (2e-12, 4e-12, 0.5)])
 def test_leakage_ratio(tmp_path, hard, plain, ratio):
-    # 1 pA a line into each column, 0.5 pA on the other line, counted in
-    # the ratio and left out of the cells' own ratio
-    bitline, bitline_bar = 1e-12, 0.5e-12
-    currents = {"vhret": hard, "vpret": plain, "vhvdd": 2 * hard,
-                "vpvdd": plain}
-    for fixture in ("hr", "pr", "hv", "pv"):
-        currents[f"vbl_{fixture}"] = bitline
-        currents[f"vblb_{fixture}"] = bitline_bar
-    shared = bitline + bitline_bar
-    _, figures = leakage_run(tmp_path, currents)
-    assert figures["hard_ret_pa"] == pytest.approx((hard + shared) / 2 * 1e12,
-                                                   rel=1e-3)
+    # Bitline current counts in the ratio and not in the cells' own ratio
+    column = {name: sum(pair) for name, pair in BITLINES.items()}
+    _, figures = leakage_run(tmp_path, leakage_currents(hard, plain))
+    assert figures["hard_ret_pa"] == pytest.approx(
+        (hard + column["hr"]) / 2 * 1e12, rel=1e-3)
+    assert figures["plain_vdd_pa"] == pytest.approx(
+        (plain + column["pv"]) / 2 * 1e12, rel=1e-3)
     assert figures["hard_ret_cell_pa"] == pytest.approx(hard / 2 * 1e12,
                                                         rel=1e-3)
-    assert figures["ratio"] == pytest.approx((hard + shared) / (plain + shared),
-                                             rel=1e-3)
+    assert figures["ratio"] == pytest.approx(
+        (hard + column["hr"]) / (plain + column["pr"]), rel=1e-3)
     assert figures["ratio_vdd"] == pytest.approx(
-        (2 * hard + shared) / (plain + shared), rel=1e-3)
+        (2 * hard + column["hv"]) / (plain + column["pv"]), rel=1e-3)
     assert figures["ratio_cells"] == pytest.approx(ratio, rel=1e-3)
 
 
 @pytest.mark.parametrize("node", ["q_hr1", "q_pv1"])
 def test_leakage_lost_state(tmp_path, node):
-    currents = {"vhret": 3e-12, "vpret": 2e-12, "vhvdd": 3e-12,
-                "vpvdd": 2e-12}
-    for fixture in ("hr", "pr", "hv", "pv"):
-        currents[f"vbl_{fixture}"] = 1e-12
-        currents[f"vblb_{fixture}"] = 1e-12
-    output, figures = leakage_run(tmp_path, currents, lost=node)
+    output, figures = leakage_run(tmp_path, leakage_currents(3e-12, 2e-12),
+                                  lost=node)
     assert "ratio" not in figures
     assert "lost its state" in output
+
+
+def test_leakage_current_not_measured(tmp_path):
+    # With i(vblb_pv) no longer saved, its measure fails
+    def drop(text):
+        return text.replace(" i(vblb_pv)", "", 1)
+    output, figures = leakage_run(tmp_path, leakage_currents(3e-12, 2e-12),
+                                  edit=drop)
+    assert "ratio" not in figures
+    assert "not measured" in output
 
 
 # ==============================================================================
